@@ -1,0 +1,66 @@
+* ----------------------------------------------------------------------------
+* husla_replica.spice  replica clamp, driver and dummy wordline
+* ----------------------------------------------------------------------------
+.subckt husla_replica VREP TRIM0 TRIM1 TRIM2 RDE WLEN IREF VDD VSS
+
+* IREF diode for both bleed mirrors
+XMD IREF IREF VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+CIR IREF VSS 10f
+
+* full-size copy of the clamp, bleed and decoupling
+XCLAMP VCLR TRIM0 TRIM1 TRIM2 RDE IREF VDD VSS husla_clamp
+
+* select, WLEN in a read
+XMSN1 RSR_N WLEN VS  VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMSN2 VS    RDE  VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMSP1 RSR_N WLEN VDD VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMSP2 RSR_N RDE  VDD VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+
+* driver, read pull-up only
+XDRV RSR_N RDE VSS DWL VCLR VDD VSS husla_wl_driver
+
+* dummy wordline, 32 access gates
+* Half the gates sit over a low node as a stored 0 does, the other half
+* over VDD, so the gate charge matches a row holding any pattern.
+XG00 VSS DWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG01 VSS DWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG02 VSS DWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG03 VSS DWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG04 VSS DWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG05 VSS DWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG06 VSS DWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG07 VSS DWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG08 VSS DWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG09 VSS DWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG10 VSS DWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG11 VSS DWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG12 VSS DWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG13 VSS DWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG14 VSS DWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG15 VSS DWL VSS VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG16 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG17 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG18 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG19 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG20 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG21 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG22 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG23 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG24 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG25 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG26 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG27 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG28 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG29 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG30 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XG31 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* row wire, as in the array
+CDW DWL VSS 6.4f
+
+* test pin isolation
+* rhigh of about 0.5 Mohm. With the 2 pF pin load VREP settles in a few us, so
+* it is read as a settled level with CLK held high in a read. During 50 MHz
+* reads the pin draws under 1 uA from the dummy wordline, about 2 mV on the
+* replica clamp.
+XRO DWL VREP VSS rhigh w=0.5u l=150u b=0
+.ends husla_replica

@@ -1,0 +1,33 @@
+* ----------------------------------------------------------------------------
+* husla_wl_driver.spice  wordline driver, VCL read and VDD write
+* ----------------------------------------------------------------------------
+.subckt husla_wl_driver RS_N RD WR WL VCL VDD VSS
+
+* row select
+XMIN SEL  RS_N VSS VSS sg13_lv_nmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMIP SEL  RS_N VDD VDD sg13_lv_pmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+
+* read pull-up gate, NAND of SEL and RD
+XMRN1 PUR_N SEL VR  VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMRN2 VR    RD  VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMRP1 PUR_N SEL VDD VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMRP2 PUR_N RD  VDD VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+
+* write pull-up gate, NAND of SEL and WR
+XMWN1 PUW_N SEL VW  VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMWN2 VW    WR  VSS VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMWP1 PUW_N SEL VDD VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMWP2 PUW_N WR  VDD VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+
+* output stage
+* The read pull-up runs with only VCL (about 0.6 V at ss_cold) on its gate,
+* so it is wide for a 1 ns rise into 32 access gates.
+XMPR WL PUR_N VCL VDD sg13_lv_pmos w=3u   l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMPW WL PUW_N VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMND WL RS_N  VSS VSS sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* local wiring
+CSEL SEL   VSS 1f
+CPR  PUR_N VSS 1f
+CPW  PUW_N VSS 1f
+.ends husla_wl_driver
