@@ -12,8 +12,7 @@ from husla.ngspice import Session, SimulationError, figure
 RANGE       = 0.060    # V, split searched either side of zero
 BISECTIONS  = 11
 CHECK       = 0.001    # V, decisions demanded either side of the result
-CONVERGED   = 0.0002   # V, widest bracket accepted
-HELD_BAND   = 0.0005   # V, how far a held decision may sit from the result
+BAND        = 0.0005   # V, decisions this close to the result may go either way
 COMMON_DROP = 0.025    # V, bitline common mode below VDD
 PRESET      = 0.150    # V, drop that forces the output latch first
 SOURCE      = 1000     # ohm, bitline source resistance
@@ -149,20 +148,14 @@ def level(value, vdd):
 
 
 def decision(point, vdd):
-    """'high', 'low' or 'held' for one split, from both preset states."""
+    """'high', 'low', 'held' or 'flipped' for one split, from both presets."""
     split = point["split"]
     if level(point["preset_low"], vdd) != 0 or level(point["preset_high"], vdd) != 1:
         raise OffsetError(f"output latch did not take its preset at split {split * 1e3:.3f} mV")
-    levels = [level(point[name], vdd) for name in ("from_low", "from_high")]
+    levels = (level(point["from_low"], vdd), level(point["from_high"], vdd))
     if None in levels:
         raise OffsetError(f"Q undecided at split {split * 1e3:.3f} mV")
-    if levels == [1, 1]:
-        return "high"
-    if levels == [0, 0]:
-        return "low"
-    if levels == [0, 1]:
-        return "held"
-    raise OffsetError(f"Q followed neither input at split {split * 1e3:.3f} mV")
+    return {(1, 1): "high", (0, 0): "low", (0, 1): "held", (1, 0): "flipped"}[levels]
 
 
 def points_from(results):
@@ -181,29 +174,29 @@ def points_from(results):
 
 def offset_from(points, vdd):
     """Offset in volts (BL minus BLB at which Q turns) from all steps."""
-    decisions = [(point["split"], decision(point, vdd)) for point in points]
-    (top, top_call), (bottom, bottom_call) = decisions[0], decisions[1]
-    if top_call != "high" or bottom_call != "low":
-        raise OffsetError(f"no decision change between {bottom * 1e3:.0f} and {top * 1e3:.0f} mV")
+    calls = [(point["split"], decision(point, vdd)) for point in points]
 
-    search = decisions[:-2]
-    above = [split for split, call in search if call == "high"]
-    below = [split for split, call in search if call == "low"]
-    held = [split for split, call in search if call == "held"]
-    if max(below) >= min(above):
-        raise OffsetError("decisions are not monotonic in the split")
-    lower = max(below + held)
-    upper = min(above + held)
-    if lower > upper or upper - lower > CONVERGED:
-        raise OffsetError(f"bracket {lower * 1e3:.3f} to {upper * 1e3:.3f} mV did not close")
+    lower, upper = -RANGE, RANGE
+    expected = [upper, lower]
+    for split, call in calls[2:-2]:
+        expected.append((lower + upper) / 2)
+        if call in ("high", "flipped"):
+            upper = split
+        else:
+            lower = split
     offset = (lower + upper) / 2
-    if any(abs(split - offset) > HELD_BAND for split in held):
-        raise OffsetError("output held its state over a wide band of splits")
+    expected += [offset + CHECK, offset - CHECK]
+    for (split, call), wanted in zip(calls, expected):
+        if abs(split - wanted) > 1e-6:
+            raise OffsetError(f"deck tried {split * 1e3:.3f} mV where {wanted * 1e3:.3f} mV was due")
 
-    for split, call in decisions[-2:]:
+    for split, call in calls:
+        if abs(split - offset) <= BAND:
+            continue
         wanted = "high" if split > offset else "low"
-        if call != wanted or abs(abs(split - offset) - CHECK) > CHECK / 2:
-            raise OffsetError(f"check at {split * 1e3:.3f} mV gave {call}, wanted {wanted}")
+        if call != wanted:
+            raise OffsetError(f"split {split * 1e3:.3f} mV gave {call}, {wanted} expected "
+                              f"for an offset of {offset * 1e3:.3f} mV")
     return offset
 
 

@@ -21,6 +21,7 @@ VDD  vdd 0 {vdd}
 VSS  vss 0 0
 VWL  wls 0 {vdd}
 RWL  wls wl 1k
+CWL  wl  0 25f
 VBL  bls  0 PWL(0 {vdd} 1n {vdd} 1.2n {vdd*(1-side)} 5n {vdd*(1-side)} 5.2n {vdd} 10n {vdd} 110n {vdd*side})
 VBLB blbs 0 PWL(0 {vdd} 1n {vdd} 1.2n {vdd*side} 5n {vdd*side} 5.2n {vdd} 10n {vdd} 110n {vdd*(1-side)})
 RBL  bls  bl  200

@@ -61,17 +61,18 @@ def circuit(load_lines):
     return "\n".join([OPTIONS, SOURCES, CIRCUIT] + list(load_lines))
 
 
-def trim(session, netlist_text, probe=None):
+def trim(session, netlist_text, probes=None):
     """Production trim: VREP for the eight codes at 27 C and 1.2 V.
 
     NETLIST_TEXT is the whole circuit of the bench's main run, so the trim
-    run draws exactly its mismatch. PROBE names a device parameter to echo.
+    run draws exactly its mismatch. PROBES maps names to device parameters
+    to echo.
     """
     control = [".control"]
     for code in range(8):
         control += set_code(code) + ["op", f'echo "@@ vrep{code} = $&v(vrep)"']
-    if probe:
-        control.append(f'echo "@@ probe = $&{probe}"')
+    for name, probe in (probes or {}).items():
+        control.append(f'echo "@@ {name} = $&{probe}"')
     control.append(".endc")
     results = session.run("trim_replica", netlist_text + "\n" + "\n".join(control),
                           temp=TRIM_TEMP, vdd=TRIM_VDD, include=INCLUDES)
