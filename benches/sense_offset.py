@@ -52,7 +52,7 @@ def bitline_wave(common, drops):
 def deck(vdd):
     common = vdd - COMMON_DROP
     total = BISECTIONS + 4
-    last_bisection = BISECTIONS + 2
+    first_check = BISECTIONS + 2
     samples = [SAE_DELAY + k * PERIOD + SAMPLE for k in range(4)]
     return f"""
 .option method=gear reltol=1e-4
@@ -95,10 +95,10 @@ while step < {total}
   if step > 1
     let split = (lower + upper) / 2
   end
-  if step = {last_bisection}
+  if step = {first_check}
     let split = (lower + upper) / 2 + {CHECK}
   end
-  if step = {last_bisection + 1}
+  if step = {first_check + 1}
     let split = (lower + upper) / 2 - {CHECK}
   end
 
@@ -125,7 +125,7 @@ while step < {total}
 
   * narrow the bracket
   if step > 1
-    if step < {last_bisection}
+    if step < {first_check}
       if from_low > {vdd / 2}
         let upper = split
       else

@@ -1,33 +1,34 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# trim.py  trimmed read wordline level against the target
+# trim.py  trimmed read wordline level of the macro
 # ----------------------------------------------------------------------------
 import sys
 
-from husla import wordline
+from husla import macro
+from husla import trim as production_trim
+from husla.macro import Cycle
 from husla.ngspice import Session, SimulationError, figure
 
-ROW_CELLS = 16
+HOLD = 40e-9
 
 
 def main():
     session = Session()
-    row = [f"XC{cell} vdd vdd wl vdd vss husla_bitcell" for cell in range(ROW_CELLS)]
-    netlist = wordline.circuit(row)
-    code, _ = wordline.trim(session, netlist)
+    code, _ = macro.trim(session)
 
-    control = [".control"] + wordline.set_code(code) + [
-        "op", 'echo "@@ wl = $&v(wl)"', 'echo "@@ vrep = $&v(vrep)"', ".endc"]
-    results = session.run("trim_level", netlist + "\n" + "\n".join(control),
-                          include=wordline.INCLUDES)
-    for name in ("wl", "vrep"):
-        if name not in results:
-            raise SimulationError(f"level run printed no {name}")
+    # the same read held open, now at the corner and on the chosen code
+    cycles = [Cycle("standby"), Cycle("read", 0)]
+    stop = macro.rise(1) + HOLD
+    time, vectors = macro.run(session, "trim_level", cycles, code,
+                              probes=["v(xmacro.wl0)", "v(xmacro.xrep.dwl)"],
+                              stop=stop, held=1, vrep_start=production_trim.TARGET)
+    wordline = macro.value_at(time, vectors["v(xmacro.wl0)"], stop - 1e-9)
+    replica = macro.value_at(time, vectors["v(xmacro.xrep.dwl)"], stop - 1e-9)
 
     figure("code", code)
-    figure("wl_level_v", results["wl"])
-    figure("wl_error_mv", abs(results["wl"] - wordline.production_trim.TARGET) * 1e3)
-    figure("replica_dc_mv", abs(results["vrep"] - results["wl"]) * 1e3)
+    figure("wl_level_v", wordline)
+    figure("wl_error_mv", abs(wordline - production_trim.TARGET) * 1e3)
+    figure("replica_dc_mv", abs(replica - wordline) * 1e3)
 
 
 if __name__ == "__main__":

@@ -1,51 +1,60 @@
 * ----------------------------------------------------------------------------
-* husla_sense_amp.spice  latch sense amplifier with held output
+* husla_sense_amp.spice  double-tail latch sense amplifier with held output
 * ----------------------------------------------------------------------------
 .subckt husla_sense_amp BL BLB SAE Q VDD VSS
-* tail switch
-XMN1 TAIL    SAE     VSS  VSS sg13_lv_nmos w=3.00u l=0.13u as=1.020p ad=1.020p ps=6.68u pd=6.68u
+* Input stage with its own weak tail. With the bitlines near VDD the input
+* pair of a single-tail latch runs in triode and the latch devices set the
+* offset, so the pair integrates onto DI_BL and DI_BLB instead.
+XMN1  TAIL    SAE     VSS     VSS sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMN2  DI_BL   BL      TAIL    VSS sg13_lv_nmos w=8.00u l=0.13u as=2.720p ad=2.720p ps=16.68u pd=16.68u
+XMN3  DI_BLB  BLB     TAIL    VSS sg13_lv_nmos w=8.00u l=0.13u as=2.720p ad=2.720p ps=16.68u pd=16.68u
 
-* input pair, 0.5 um2 each for offset
-XMN2 DBL     BL      TAIL VSS sg13_lv_nmos w=2.00u l=0.25u as=0.680p ad=0.680p ps=4.68u pd=4.68u
-XMN3 DBLB    BLB     TAIL VSS sg13_lv_nmos w=2.00u l=0.25u as=0.680p ad=0.680p ps=4.68u pd=4.68u
+* integrator reset while SAE is low
+XMP1  DI_BL   SAE     VDD     VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
+XMP2  DI_BLB  SAE     VDD     VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 
-* cross-coupled latch, slightly long for matching
-XMN4 SET_N   RESET_N DBL  VSS sg13_lv_nmos w=1.50u l=0.15u as=0.510p ad=0.510p ps=3.68u pd=3.68u
-XMN5 RESET_N SET_N   DBLB VSS sg13_lv_nmos w=1.50u l=0.15u as=0.510p ad=0.510p ps=3.68u pd=3.68u
-XMP1 SET_N   RESET_N VDD  VDD sg13_lv_pmos w=1.00u l=0.15u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XMP2 RESET_N SET_N   VDD  VDD sg13_lv_pmos w=1.00u l=0.15u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+* latch supply switch
+XMP3  SAE_N   SAE     VDD     VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN4  SAE_N   SAE     VSS     VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP4  TOP     SAE_N   VDD     VDD sg13_lv_pmos w=2.00u l=0.13u as=0.680p ad=0.680p ps=4.68u pd=4.68u
 
-* reset to VDD while SAE is low
-XMP3 SET_N   SAE     VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP4 RESET_N SAE     VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP5 DBL     SAE     VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMP6 DBLB    SAE     VDD  VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* cross-coupled latch, long L for matching
+XMP5  OUT_BL  OUT_BLB TOP     VDD sg13_lv_pmos w=1.50u l=0.20u as=0.510p ad=0.510p ps=3.68u pd=3.68u
+XMP6  OUT_BLB OUT_BL  TOP     VDD sg13_lv_pmos w=1.50u l=0.20u as=0.510p ad=0.510p ps=3.68u pd=3.68u
+XMN5  OUT_BL  OUT_BLB VSS     VSS sg13_lv_nmos w=0.60u l=0.15u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN6  OUT_BLB OUT_BL  VSS     VSS sg13_lv_nmos w=0.60u l=0.15u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
-* Buffer both latch nodes with equal inverters. A set-reset latch on SET_N
-* and RESET_N directly loads them by its held state and shifts the offset
-* by tens of mV.
-XMP7 SET     SET_N   VDD  VDD sg13_lv_pmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XMN6 SET     SET_N   VSS  VSS sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
-XMP8 RESET   RESET_N VDD  VDD sg13_lv_pmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XMN7 RESET   RESET_N VSS  VSS sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
+* release devices, the faster falling side lets its output rise first
+XMN7  OUT_BL  DI_BL   VSS     VSS sg13_lv_nmos w=1.00u l=0.30u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMN8  OUT_BLB DI_BLB  VSS     VSS sg13_lv_nmos w=1.00u l=0.30u as=0.340p ad=0.340p ps=2.68u pd=2.68u
 
-* output latch, NOR pair, Q side drives the load
-XMP9  HOLD   RESET   VDD  VDD sg13_lv_pmos w=1.50u l=0.13u as=0.510p ad=0.510p ps=3.68u pd=3.68u
-XMP10 Q      QB      HOLD VDD sg13_lv_pmos w=1.50u l=0.13u as=0.510p ad=0.510p ps=3.68u pd=3.68u
-XMN8  Q      RESET   VSS  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMN9  Q      QB      VSS  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMP11 HOLDB  SET     VDD  VDD sg13_lv_pmos w=1.50u l=0.13u as=0.510p ad=0.510p ps=3.68u pd=3.68u
-XMP12 QB     Q       HOLDB VDD sg13_lv_pmos w=1.50u l=0.13u as=0.510p ad=0.510p ps=3.68u pd=3.68u
-XMN10 QB     SET     VSS  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMN11 QB     Q       VSS  VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Buffer both latch outputs with equal inverters. A set-reset latch hung
+* on them directly loads them by its held state and shifts the offset by
+* tens of mV.
+XMP7  SET_N   OUT_BL  VDD     VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN9  SET_N   OUT_BL  VSS     VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP8  RESET_N OUT_BLB VDD     VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMN10 RESET_N OUT_BLB VSS     VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* output latch, NAND pair, holds Q while SAE is low
+XMP9  Q       SET_N   VDD     VDD sg13_lv_pmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMP10 Q       QB      VDD     VDD sg13_lv_pmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMN11 Q       SET_N   NQ      VSS sg13_lv_nmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMN12 NQ      QB      VSS     VSS sg13_lv_nmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMP11 QB      RESET_N VDD     VDD sg13_lv_pmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMP12 QB      Q       VDD     VDD sg13_lv_pmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMN13 QB      RESET_N NQB     VSS sg13_lv_nmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMN14 NQB     Q       VSS     VSS sg13_lv_nmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 
 * internal wiring
-C1 TAIL    VSS 0.5f
-C2 DBL     VSS 0.5f
-C3 DBLB    VSS 0.5f
-C4 SET_N   VSS 1.0f
-C5 RESET_N VSS 1.0f
-C6 SET     VSS 0.5f
-C7 RESET   VSS 0.5f
-C8 QB      VSS 0.5f
+C1    TAIL    VSS 0.5f
+C2    DI_BL   VSS 0.5f
+C3    DI_BLB  VSS 0.5f
+C4    TOP     VSS 0.5f
+C5    SAE_N   VSS 0.5f
+C6    OUT_BL  VSS 1.0f
+C7    OUT_BLB VSS 1.0f
+C8    SET_N   VSS 0.5f
+C9    RESET_N VSS 0.5f
+C10   QB      VSS 0.5f
 .ends husla_sense_amp

@@ -21,7 +21,7 @@ INCLUDES   = ["cells/husla_array.spice", "cells/husla_replica.spice", "cells/hus
 STDCELLS   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TRIM_TEMP  = 27
 TRIM_VDD   = 1.2
-TRIM_SLOT  = 25e-9
+TRIM_SLOT  = 15e-9
 
 CHECKER = 0x5555
 
@@ -73,14 +73,16 @@ def _pins(cycles, clock_high_from=None):
     return pins
 
 
-def deck(cycles, vdd, stop, trim_steps=None, code=0, preload=None, probes=()):
+def deck(cycles, vdd, stop, trim_steps=None, code=0, preload=None, probes=(), held=None,
+         vrep_start=None):
     """Whole-macro deck: pins driven through PIN_R, Q loaded with one gate and 10 fF.
 
-    TRIM_STEPS, when given, holds CLK high from that cycle on and steps the
-    TRIM pins through the eight codes, one every TRIM_STEPS[1] seconds from
-    TRIM_STEPS[2].
+    HELD holds CLK high from that cycle on. TRIM_STEPS, when given, does too
+    from its first cycle and steps the TRIM pins through the eight codes, one
+    every TRIM_STEPS[1] seconds from TRIM_STEPS[2].
     """
-    held = trim_steps[0] if trim_steps else None
+    if trim_steps:
+        held = trim_steps[0]
     pins = _pins(cycles, held)
     if trim_steps:
         start, slot = trim_steps[2], trim_steps[1]
@@ -109,13 +111,14 @@ def deck(cycles, vdd, stop, trim_steps=None, code=0, preload=None, probes=()):
 
     # standby operating point: the mode registers start cleared
     lines.append(".nodeset v(xmacro.rde)=0")
+    settings = [f"v(vrep)={vrep_start:.4g}"] if vrep_start is not None else []
     if preload:
-        settings = []
         for address_value, word in preload.items():
             for bit in range(BITS):
                 level = vdd if (word >> bit) & 1 else 0.0
                 cell = f"xmacro.xarray.xr{address_value}c{bit}"
                 settings.append(f"v({cell}.q)={level:.3g} v({cell}.qb)={vdd - level:.3g}")
+    if settings:
         lines.append(".ic " + " ".join(settings))
 
     saved = ["v(clk)", "i(vdd)"] + [f"v(q{bit})" for bit in range(BITS)] + list(probes)
@@ -181,12 +184,12 @@ def score_reads(time, vectors, cycles, expected, vdd):
 
 
 def run(session, name, cycles, code, preload=None, probes=(), temp=None, vdd=None,
-        trim_steps=None, stop=None):
+        trim_steps=None, stop=None, held=None, vrep_start=None):
     supply = session.vdd if vdd is None else vdd
     if stop is None:
         stop = rise(len(cycles) - 1) + CYCLE - 0.5e-9
     text, saved = deck(cycles, supply, stop, trim_steps=trim_steps, code=code,
-                       preload=preload, probes=probes)
+                       preload=preload, probes=probes, held=held, vrep_start=vrep_start)
     results = session.run(name, text, temp=temp, vdd=vdd, include=INCLUDES)
     if results.get("done") != 1:
         raise SimulationError(f"{name} did not finish")
@@ -199,15 +202,18 @@ def trim(session, preload=None, probe=None):
     CS is high and WE low, so RDE rises at the falling edge and CLK is then
     held high: a read held open, with WLEN and the dummy wordline up. The
     eight codes follow one every TRIM_SLOT. The reading is the dummy
-    wordline behind the VREP resistor, which VREP equals once settled
-    because no DC current flows into the pin load.
+    wordline behind the VREP resistor. The pin load starts at the target
+    level, as a tester's pin does after its first readings. Charging it from
+    0 V would take about 1.5 uA from the replica clamp for several us and
+    read about 7 mV low.
     """
     cycles = [Cycle("standby"), Cycle("read", 0)]
     start = rise(1) + SETTLE
     stop = start + 8 * TRIM_SLOT
     probes = ["v(xmacro.xrep.dwl)"] + ([probe] if probe else [])
     time, vectors = run(session, "trim_macro", cycles, 0, preload=preload, probes=probes,
-                        temp=TRIM_TEMP, vdd=TRIM_VDD, trim_steps=(1, TRIM_SLOT, start), stop=stop)
+                        temp=TRIM_TEMP, vdd=TRIM_VDD, trim_steps=(1, TRIM_SLOT, start), stop=stop,
+                        vrep_start=production_trim.TARGET)
     readings = {code: value_at(time, vectors["v(xmacro.xrep.dwl)"], start + (code + 1) * TRIM_SLOT - 1e-9)
                 for code in range(8)}
     text = "".join(f"{code} {level:.6f}\n" for code, level in readings.items())
