@@ -18,7 +18,6 @@ PIN_R      = 500
 WORDS      = 16
 BITS       = 16
 INCLUDES   = ["cells/husla_array.spice", "cells/husla_replica.spice", "cells/husla_macro.spice"]
-STDCELLS   = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TRIM_TEMP  = 27
 TRIM_VDD   = 1.2
 TRIM_SLOT  = 15e-9
@@ -94,9 +93,8 @@ def deck(cycles, vdd, stop, trim_steps=None, code=0, preload=None, probes=(), he
             pins[f"trim{bit}"] = [(0.0, (code >> bit) & 1)]
 
     lines = [".option method=gear reltol=1e-4",
-             f".include {STDCELLS}",
              "VDD vdd 0 {vdd}", "VSS vss 0 0", "VIO vio 0 {vdd}",
-             "IREF vio iref 4u"]
+             "IREF vio iref 4u", "CIREF iref 0 2p"]
     for name, changes in pins.items():
         lines.append(f"V{name} {name}s 0 {_pwl(changes, vdd)}")
         lines.append(f"R{name} {name}s {name} {PIN_R}")
