@@ -1,0 +1,42 @@
+Husla design failures
+=====================
+
+Each failure met while the macro was designed is kept here with its cause
+and its fix. Figures come from schematic runs of the named bench at the
+named corner.
+
+1 Write margin bench stopped at the flip
+----------------------------------------
+
+The write_margin bench stopped with "timestep too small" as the cell
+flipped, at tt. The wordline was driven through 1 kohm with no capacitance
+on it, so the node had no time constant of its own. The bench now loads the wordline with 25 fF, the row's 32 access gates and
+wire, and the sweep runs to the end at every corner.
+
+2 Macro trim stopped on the reference pin
+-----------------------------------------
+
+The whole-macro trim stopped with "timestep too small" at node IREF,
+11.1 ns into the run, when RDE switched the bleed mirrors on. The 4 uA
+reference was a current source straight into the diode NMOS with nothing
+but gate capacitance on the node. A real reference pin has pad and wire
+capacitance, so every macro bench now puts 2 pF on IREF, and the run
+finishes.
+
+3 Trim read low with the VREP pin charging
+------------------------------------------
+
+The first macro trim at tt read the dummy wordline 7.3 mV below the
+selected wordline. VREP has 2 pF of pin load behind the 0.5 Mohm rhigh
+isolation resistor, a time constant of about 1 us, and the bench started
+the pin at 0 V. The resistor current loaded the replica clamp through
+the whole 120 ns of the trim. A tester reads VREP after the pin has
+settled, so the trim and the level benches now start the pin load at
+0.78 V, where it would stand after the first readings.
+
+4 Control nets clashed in case
+------------------------------
+
+A first control netlist used two nets whose names differed only in case.
+ngspice folds names to lower case, so the two nets were joined into one.
+The nets were renamed.
