@@ -14,8 +14,11 @@ RAMP_END   = 110e-9
 
 # One cell, both sides in turn. The held side first writes the state that the
 # ramped side must then overturn, through the same bitlines.
+# trtol=1 keeps the step control honest through the flip. At the default a
+# few mismatch samples (tt 13, sf_cold 12) stopped there with 'timestep too
+# small' on the wordline.
 DECK = """
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=1
 .param side=0
 VDD  vdd 0 {vdd}
 VSS  vss 0 0

@@ -40,3 +40,13 @@ settled, so the trim and the level benches now start the pin load at
 A first control netlist used two nets whose names differed only in case.
 ngspice folds names to lower case, so the two nets were joined into one.
 The nets were renamed.
+
+5 Write margin samples stopped at the flip
+------------------------------------------
+
+With the wordline load in place, two of the 150 mismatch runs of
+write_margin (tt sample 13 and sf_cold sample 12) still stopped with
+"timestep too small" on the wordline as the cell flipped. The default
+truncation-error factor let ngspice take a step across the regenerative
+flip that it then could not recover. The bench now sets trtol=1, and all
+150 runs finish, with the worst sample at 220.7 mV (sf_cold).
