@@ -46,7 +46,8 @@ The nets were renamed.
 
 With the wordline load in place, two of the 150 mismatch runs of
 write_margin (tt sample 13 and sf_cold sample 12) still stopped with
-"timestep too small" on the wordline as the cell flipped. The default
-truncation-error factor let ngspice take a step across the regenerative
-flip that it then could not recover. The bench now sets trtol=1, and all
-150 runs finish, with the worst sample at 220.7 mV (sf_cold).
+"timestep too small" on the wordline as the cell flipped. Both samples
+finished with trtol=1 in place of the default 7, and also with tighter
+abstol and vntol or a 200 ohm wordline source. The bench now sets trtol=1,
+which keeps the 1 kohm source, and all 150 runs finish, with the worst
+sample at 220.7 mV (sf_cold).
