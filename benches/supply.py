@@ -19,7 +19,7 @@ def mean_current(time, current, start, stop):
     window = (time >= start) & (time <= stop)
     if window.sum() < 3:
         raise SimulationError("too few samples in the averaging window")
-    return -np.trapz(current[window], time[window]) / (time[window][-1] - time[window][0])
+    return -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
 
 
 def active(session):
