@@ -1,0 +1,180 @@
+# ----------------------------------------------------------------------------
+# test_macro_measure.py  access, bit errors, replica gap and supply current
+# ----------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+from benches import march, supply
+from husla import macro
+from husla.macro import Cycle
+from husla.ngspice import SimulationError
+
+VDD  = 1.2
+STEP = 0.05e-9
+
+
+# synthetic whole-macro waveforms
+def clock(time, cycles):
+    level = np.zeros_like(time)
+    for index in range(cycles):
+        edge = macro.rise(index)
+        level[(time >= edge) & (time < edge + macro.CYCLE / 2)] = VDD
+    return level
+
+
+def settle(time, start, level_from, level_to, at):
+    """A 50 ps edge from LEVEL_FROM to LEVEL_TO whose midpoint is AT."""
+    return np.interp(time, [start, at - 25e-12, at + 25e-12, start + 1],
+                     [level_from, level_from, level_to, level_to])
+
+
+def waves(words, delays):
+    """Q bits going from word to word, one read per cycle after cycle 0."""
+    cycles = [Cycle("standby")] + [Cycle("read", index) for index in range(len(words) - 1)]
+    time = np.arange(0, macro.rise(len(cycles)), STEP)
+    vectors = {"v(clk)": clock(time, len(cycles))}
+    for bit in range(macro.BITS):
+        signal = np.full_like(time, VDD * ((words[0] >> bit) & 1))
+        for index in range(1, len(words)):
+            old, new = (words[index - 1] >> bit) & 1, (words[index] >> bit) & 1
+            if old != new:
+                edge = macro.rise(index)
+                moved = settle(time, 0.0, VDD * old, VDD * new, edge + delays[index][bit])
+                signal = np.where(time >= edge, moved, signal)
+        vectors[f"v(q{bit})"] = signal
+    return time, vectors, cycles
+
+
+def uniform(delay):
+    return [delay] * macro.BITS
+
+
+# clock to Q access
+def test_access_is_clock_edge_to_q_midpoint():
+    time, vectors, cycles = waves([0x0000, 0xFFFF], {1: uniform(3e-9)})
+    errors, access = macro.score_reads(time, vectors, cycles, {1: 0xFFFF}, VDD)
+    assert errors == 0
+    assert len(access) == 16
+    assert max(access) == pytest.approx(3e-9, abs=0.1e-9)
+
+
+def test_access_of_a_falling_q():
+    time, vectors, cycles = waves([0xFFFF, 0x0000], {1: uniform(2e-9)})
+    errors, access = macro.score_reads(time, vectors, cycles, {1: 0x0000}, VDD)
+    assert errors == 0
+    assert max(access) == pytest.approx(2e-9, abs=0.1e-9)
+
+
+def test_unchanged_bits_give_no_access():
+    time, vectors, cycles = waves([0x5555, 0x5555], {})
+    errors, access = macro.score_reads(time, vectors, cycles, {1: 0x5555}, VDD)
+    assert (errors, access) == (0, [])
+
+
+@pytest.mark.parametrize("order", [(1e-9, 4e-9), (4e-9, 1e-9)])
+def test_slowest_bit_is_the_worst_in_either_order(order):
+    delays = uniform(order[0])
+    delays[7] = order[1]
+    time, vectors, cycles = waves([0x0000, 0xFFFF], {1: delays})
+    _, access = macro.score_reads(time, vectors, cycles, {1: 0xFFFF}, VDD)
+    assert max(access) == pytest.approx(max(order), abs=0.1e-9)
+
+
+# bit errors
+def test_wrong_bits_are_counted():
+    time, vectors, cycles = waves([0x0000, 0x00FF], {1: uniform(2e-9)})
+    errors, _ = macro.score_reads(time, vectors, cycles, {1: 0x0FFF}, VDD)
+    assert errors == 4
+
+
+def test_inverted_word_fails_every_bit():
+    time, vectors, cycles = waves([0xAAAA, 0x5555], {1: uniform(2e-9)})
+    errors, _ = macro.score_reads(time, vectors, cycles, {1: 0xAAAA}, VDD)
+    assert errors == 16
+
+
+def test_missing_clock_edge_fails():
+    time, vectors, cycles = waves([0x0000, 0xFFFF], {1: uniform(2e-9)})
+    vectors["v(clk)"] = np.zeros_like(time)
+    with pytest.raises(SimulationError, match="no clock edge"):
+        macro.score_reads(time, vectors, cycles, {1: 0xFFFF}, VDD)
+
+
+# expected words
+def test_expected_words_follow_writes_and_preload():
+    cycles, preload = march.end_rows()
+    expected = march.expected_words(cycles, preload)
+    reads = [expected[index] for index in sorted(expected)]
+    assert reads[:2] == [macro.checker(0, True), macro.checker(15, True)]
+    assert reads[2:4] == [macro.checker(15), macro.checker(0)]
+    assert reads[4:] == [macro.checker(0, True), macro.checker(15, True)]
+
+
+def test_read_before_write_fails():
+    with pytest.raises(SimulationError, match="before any write"):
+        march.expected_words([Cycle("read", 3)], None)
+
+
+def test_checkerboard_alternates_by_word():
+    assert macro.checker(0) == 0x5555
+    assert macro.checker(1) == 0xAAAA
+    assert macro.checker(0, inverse=True) == 0xAAAA
+
+
+# replica against the selected wordline at SAE
+def replica_waves(gaps):
+    cycles = [Cycle("standby")] + [Cycle("read", index) for index in range(len(gaps))]
+    time = np.arange(0, macro.rise(len(cycles)), STEP)
+    sae = np.zeros_like(time)
+    dummy = np.zeros_like(time)
+    vectors = {}
+    for index, gap in enumerate(gaps, start=1):
+        edge = macro.rise(index)
+        sae[(time >= edge + 3e-9) & (time < edge + macro.CYCLE / 2)] = VDD
+        dummy[(time >= edge) & (time < edge + macro.CYCLE / 2)] = 0.78 + gap
+        wordline = np.zeros_like(time)
+        wordline[(time >= edge) & (time < edge + macro.CYCLE / 2)] = 0.78
+        vectors[f"v(xmacro.wl{index - 1})"] = wordline
+    vectors["v(xmacro.sae)"] = sae
+    vectors["v(xmacro.xrep.dwl)"] = dummy
+    return time, vectors, cycles
+
+
+@pytest.mark.parametrize("gaps", [(0.005, -0.012), (-0.012, 0.005)])
+def test_replica_error_is_the_largest_gap_in_either_order(gaps):
+    time, vectors, cycles = replica_waves(gaps)
+    assert march.replica_error(time, vectors, cycles, VDD) == pytest.approx(0.012, abs=1e-6)
+
+
+def test_replica_error_without_sae_fails():
+    time, vectors, cycles = replica_waves((0.005,))
+    vectors["v(xmacro.sae)"] = np.zeros_like(time)
+    with pytest.raises(SimulationError, match="SAE never rose"):
+        march.replica_error(time, vectors, cycles, VDD)
+
+
+# supply current
+def test_mean_current_of_a_square_wave():
+    time = np.arange(0, 40e-9, 0.01e-9)
+    current = np.where((time % 20e-9) < 5e-9, -200e-6, -40e-6)
+    assert supply.mean_current(time, current, 0, 40e-9) == pytest.approx(80e-6, rel=0.01)
+
+
+def test_mean_current_is_positive_when_drawn_from_vdd():
+    time = np.linspace(0, 10e-9, 101)
+    assert supply.mean_current(time, np.full_like(time, -5e-6), 0, 10e-9) > 0
+
+
+def test_mean_current_with_too_few_samples_fails():
+    time = np.linspace(0, 10e-9, 11)
+    with pytest.raises(SimulationError, match="too few samples"):
+        supply.mean_current(time, np.zeros_like(time), 4.1e-9, 4.2e-9)
+
+
+# waveform file
+def test_waveform_with_wrong_columns_fails(tmp_path):
+    class Folder:
+        def table(self, name):
+            return np.zeros((5, 3))
+    with pytest.raises(SimulationError, match="columns"):
+        macro.waves(Folder(), ["v(clk)", "i(vdd)", "v(q0)"])
