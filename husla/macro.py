@@ -20,7 +20,7 @@ BITS       = 16
 INCLUDES   = ["cells/husla_array.spice", "cells/husla_replica.spice", "cells/husla_macro.spice"]
 TRIM_TEMP  = 27
 TRIM_VDD   = 1.2
-TRIM_SLOT  = 15e-9
+TRIM_SLOT  = 10e-9    # the dummy wordline settles within 0.2 mV of a code step in 9 ns
 
 CHECKER = 0x5555
 
