@@ -12,10 +12,12 @@ ROWS = (0, 15)
 
 
 def all_words(inverse):
+    """Every word written and read back. Each cell starts in the other state, so every write flips it."""
+    preload = {word: macro.checker(word, not inverse) for word in range(macro.WORDS)}
     cycles = [Cycle("standby")]
     cycles += [Cycle("write", word, macro.checker(word, inverse)) for word in range(macro.WORDS)]
     cycles += [Cycle("read", word) for word in range(macro.WORDS)]
-    return cycles, None
+    return cycles, preload
 
 
 def end_rows():

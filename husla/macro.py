@@ -37,6 +37,18 @@ def checker(address, inverse=False):
     return word ^ 0xFFFF if inverse else word
 
 
+def power_up(preload=None):
+    """Every word's state at the start of a run, PRELOAD over the inverse checkerboard.
+
+    No cell may start undecided. The operating point can leave a symmetric
+    cell balanced at VDD/2, where it draws its crowbar current (about 8 uA at
+    tt) for the whole run, because a transient run has no noise to tip it.
+    """
+    memory = {word: checker(word, inverse=True) for word in range(WORDS)}
+    memory.update(preload or {})
+    return memory
+
+
 def rise(index):
     return FIRST_EDGE + index * CYCLE
 
@@ -110,14 +122,12 @@ def deck(cycles, vdd, stop, trim_steps=None, code=0, preload=None, probes=(), he
     # standby operating point: the mode registers start cleared
     lines.append(".nodeset v(xmacro.rde)=0")
     settings = [f"v(vrep)={vrep_start:.4g}"] if vrep_start is not None else []
-    if preload:
-        for address_value, word in preload.items():
-            for bit in range(BITS):
-                level = vdd if (word >> bit) & 1 else 0.0
-                cell = f"xmacro.xarray.xr{address_value}c{bit}"
-                settings.append(f"v({cell}.q)={level:.3g} v({cell}.qb)={vdd - level:.3g}")
-    if settings:
-        lines.append(".ic " + " ".join(settings))
+    for address_value, word in power_up(preload).items():
+        for bit in range(BITS):
+            level = vdd if (word >> bit) & 1 else 0.0
+            cell = f"xmacro.xarray.xr{address_value}c{bit}"
+            settings.append(f"v({cell}.q)={level:.3g} v({cell}.qb)={vdd - level:.3g}")
+    lines.append(".ic " + " ".join(settings))
 
     saved = ["v(clk)", "i(vdd)"] + [f"v(q{bit})" for bit in range(BITS)] + list(probes)
     lines += [".control", "set wr_singlescale",

@@ -178,3 +178,19 @@ def test_waveform_with_wrong_columns_fails(tmp_path):
             return np.zeros((5, 3))
     with pytest.raises(SimulationError, match="columns"):
         macro.waves(Folder(), ["v(clk)", "i(vdd)", "v(q0)"])
+
+
+# power-up state
+def test_power_up_sets_every_word():
+    memory = macro.power_up({3: 0x1234})
+    assert sorted(memory) == list(range(16))
+    assert memory[3] == 0x1234
+    assert memory[0] == 0xAAAA and memory[1] == 0x5555
+
+
+@pytest.mark.parametrize("inverse", [False, True])
+def test_every_write_of_the_march_flips_its_cells(inverse):
+    cycles, preload = march.all_words(inverse)
+    for cycle in cycles:
+        if cycle.op == "write":
+            assert cycle.data == preload[cycle.address] ^ 0xFFFF
