@@ -51,3 +51,16 @@ finished with trtol=1 in place of the default 7, and also with tighter
 abstol and vntol or a 200 ohm wordline source. The bench now sets trtol=1,
 which keeps the 1 kohm source, and all 150 runs finish, with the worst
 sample at 220.7 mV (sf_cold).
+
+6 Standby current of 7.3 mA
+---------------------------
+
+The first standby run at ff_hot read 7256 uA, flat from the first
+nanosecond, with every control net idle. The operating point had left the
+cells that no bench preloaded balanced with Q and QB near VDD/2, where
+both inverters conduct. A transient run has no noise to tip such a cell,
+so 256 cells drew their crowbar current for the whole run (about 2.1 mA
+at tt). Every macro run now sets each cell's state before the operating
+point. Words that a bench does not choose start with the inverse
+checkerboard, and the marches start each word in the state opposite to
+the one they write, so every write flips its cells.
