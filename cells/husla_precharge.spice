@@ -2,9 +2,10 @@
 * husla_precharge.spice  bitline precharge and equaliser
 * ----------------------------------------------------------------------------
 .subckt husla_precharge BL BLB PRE_N VDD
-* precharge, sized to restore 21 fF at ss_cold
-XMP1 BL  PRE_N VDD VDD sg13_lv_pmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XMP2 BLB PRE_N VDD VDD sg13_lv_pmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+* precharge, 0.6 of the 1 um that restored the bitline in 0.41 ns at ss_cold,
+* so PRE_N stays light
+XMP1 BL  PRE_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMP2 BLB PRE_N VDD VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * equaliser, half width, it only evens out the pair
-XMP3 BL  PRE_N BLB VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
+XMP3 BL  PRE_N BLB VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends husla_precharge

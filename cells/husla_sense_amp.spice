@@ -6,8 +6,10 @@
 * pair of a single-tail latch runs in triode and the latch devices set the
 * offset, so the pair integrates onto DI_BL and DI_BLB instead.
 XMN1  TAIL    SAE     VSS     VSS sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
-XMN2  DI_BL   BL      TAIL    VSS sg13_lv_nmos w=8.00u l=0.13u as=2.720p ad=2.720p ps=16.68u pd=16.68u
-XMN3  DI_BLB  BLB     TAIL    VSS sg13_lv_nmos w=8.00u l=0.13u as=2.720p ad=2.720p ps=16.68u pd=16.68u
+* The pair keeps W L at 1.04 um2 for the offset. At L 0.26 rather than 0.13
+* its drains are half as large, and both drains are discharged in every read.
+XMN2  DI_BL   BL      TAIL    VSS sg13_lv_nmos w=4.00u l=0.26u as=1.360p ad=1.360p ps=8.68u pd=8.68u
+XMN3  DI_BLB  BLB     TAIL    VSS sg13_lv_nmos w=4.00u l=0.26u as=1.360p ad=1.360p ps=8.68u pd=8.68u
 
 * integrator reset while SAE is low
 XMP1  DI_BL   SAE     VDD     VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
