@@ -64,3 +64,21 @@ at tt). Every macro run now sets each cell's state before the operating
 point. Words that a bench does not choose start with the inverse
 checkerboard, and the marches start each word in the state opposite to
 the one they write, so every write flips its cells.
+
+7 Supply current over the limit
+-------------------------------
+
+The first power run at tt read 136.8 uA against the 130 uA limit, 149 uA
+in read cycles and 122 uA in write cycles. A copy of the macro with one
+supply source a block gave control 58 uA, sense amplifiers 25 uA (49 uA in
+reads), precharge 22 uA, the replica and main clamps 11.5 and 10.4 uA and
+the decoder 6 uA. Each sense amplifier discharges both integrator drains in
+every read, and the 8.0/0.13 input pair made those drains large. The pair
+is now 4.0/0.26, the same gate area, and the precharge devices are 0.6 um
+(equaliser 0.3 um). The power run then read 127.6 uA, and the offset
+sigma rose from 7.3 to 7.9 mV over the same 30 samples.
+
+A wordline cut at SAE was also tried, to stop the bitlines discharging
+after sensing. Production trim then failed as not monotonic, because the
+replica's dummy wordline shares WLEN and fell during the held read. That
+change was dropped.
