@@ -42,8 +42,8 @@ the row says otherwise.
      - The weakest of 128 access devices at ss_cold finds about 55 mV of
        split at a nominal SAE time.
      - serious
-     - Sense amplifier input pair of 8.0/0.13 um (1.04 um2) with a measured
-       offset sigma of 7.3 mV. The SAE chain is sized for a 3-sigma access
+     - Sense amplifier input pair of 4.0/0.26 um (1.04 um2) with a measured
+       offset sigma of 7.9 mV. The SAE chain is sized for a 3-sigma access
        device at ss_cold.
      - march_rows at ss_cold and sf_cold with mismatch, and the
        sense_offset bench (30 samples, own row of 8 mV or less)
