@@ -20,9 +20,11 @@ XMWP1 PUW_N SEL VDD VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u
 XMWP2 PUW_N WR  VDD VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 
 * output stage
-* The read pull-up runs with only VCL (about 0.6 V at ss_cold) on its gate,
-* so it is wide for a 1 ns rise into 32 access gates.
-XMPR WL PUR_N VCL VDD sg13_lv_pmos w=3u   l=0.13u as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* The read pull-up has only VCL (about 0.63 V at ss_cold) across it. Its
+* n-well is tied to VCL, because with the well at VDD the 0.45 V back bias
+* left the wordline at 0.46 V, 85 mV off the replica, when SAE fired at
+* ss_cold. The 16 read pull-ups share that well in the drawn core.
+XMPR WL PUR_N VCL VCL sg13_lv_pmos w=5u   l=0.13u as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 XMPW WL PUW_N VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XMND WL RS_N  VSS VSS sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
