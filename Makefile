@@ -9,7 +9,7 @@ RUN     := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 
 BENCHES := march_full march_inverse march_rows power standby trim snm write_margin sense_offset
 
-.PHONY: all netlists test main signoff $(BENCHES)
+.PHONY: all netlists test main signoff plots $(BENCHES)
 
 all: test
 
@@ -42,3 +42,7 @@ $(BENCHES): $(VENV)/ready netlists
 # the whole sign-off, as CI runs it
 signoff: $(VENV)/ready netlists
 	$(RUN) signoff run $(CONFIG)
+
+# datasheet plot from the last whole sign-off
+plots: $(VENV)/ready
+	PYTHONPATH=. $(PYTHON) doc/plot_trim.py build/signoff/husla doc/trim_codes.png
