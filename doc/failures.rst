@@ -82,3 +82,25 @@ A wordline cut at SAE was also tried, to stop the bitlines discharging
 after sensing. Production trim then failed as not monotonic, because the
 replica's dummy wordline shares WLEN and fell during the held read. That
 change was dropped.
+
+8 Replica 85 mV off the wordline at ss_cold
+-------------------------------------------
+
+march_rows at ss_cold read every bit correctly in 5.98 ns, but the dummy
+wordline stood 85 mV below the selected wordline when SAE fired. Both were
+still rising: the wordline was at 0.46 V of its 0.62 V level 4.8 ns after
+the clock edge. The read pull-up has only VCL, about 0.63 V at ss_cold,
+across it, and with its n-well at VDD it also carried 0.45 V of back bias.
+Small differences in when and how fast the two drivers started then showed
+as a large gap. The read pull-up's well is now tied to VCL and the device
+is 5 um wide. A two-cycle run at ss_cold gave a gap of 4.4 mV, and the
+nominal march_rows run at ss_cold then gave 4.1 mV and 5.39 ns.
+
+9 march_rows at ss_cold ran out of time
+---------------------------------------
+
+The first march_rows run at ss_cold had not finished after the bench's 30
+minutes. It started before every cell was given a state (failure 6), and a
+later two-cycle deck showed the cold operating point alone taking about 4
+minutes in dynamic gmin stepping. With every cell decided the whole run took
+about 23 minutes, and march_rows now has a limit of 60 minutes.
