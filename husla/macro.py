@@ -120,7 +120,11 @@ def deck(cycles, vdd, stop, trim_steps=None, code=0, preload=None, probes=(), he
         lines.append(f"CQ{bit} q{bit} 0 10f")
 
     # standby operating point: the mode registers start cleared
-    lines.append(".nodeset v(xmacro.rde)=0")
+    # VCL and the replica's clamp node float in standby, held only by
+    # leakage. At ss and -40 C every stepping method failed to find them,
+    # so they are hinted at their standby drift level just below VDD.
+    lines.append(f".nodeset v(xmacro.rde)=0 v(iref)=0.6 v(xmacro.vcl)={vdd - 0.05:.4g} "
+                 f"v(xmacro.xrep.vclr)={vdd - 0.05:.4g}")
     settings = [f"v(vrep)={vrep_start:.4g}"] if vrep_start is not None else []
     for address_value, word in power_up(preload).items():
         for bit in range(BITS):

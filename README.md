@@ -11,9 +11,9 @@ level to the VREP test pin, where production trim reads it and picks one of
 eight TRIM codes.
 
 Every block is a hand-written SPICE subcircuit in `cells/`, except the array
-and the top level, which short scripts beside them type out. The macro is
-simulated as transistors throughout. The core has not been drawn yet, so
-every figure below is from the schematic with estimated wire loads.
+and the top level, which the scripts beside them type out. The whole macro is
+simulated as transistors. The core has not been drawn yet, so every figure
+below comes from the schematic with estimated wire loads.
 
 ## 1 Block diagram
 
@@ -26,50 +26,40 @@ every figure below is from the schematic with estimated wire loads.
   | SAE delay      |                      +------------------+
   +---+--------+---+                               | VCL
       | A_R    |                      +------------v------------+
-  +---v------+ |      RS_N[15:0]      | 16 x husla_wl_driver     |
-  | husla_   |----------------------->| read pull-up from VCL,   |
-  | decoder  | |                      | write pull-up from VDD   |
+  +---v------+ |      RS_N[15:0]      | 16 x husla_wl_driver    |
+  | husla_   |----------------------->| read pull-up from VCL,  |
+  | decoder  | |                      | write pull-up from VDD  |
   +----------+ |                      +------------+------------+
                |                                   | WL[15:0]
                |                      +------------v------------+
                |                      | husla_array 16 x 16     |
                |                      +------------+------------+
                | D_R, WRE, PRE_N, SAE              | BL, BLB x 16
-               |               +-------------------v---------------+
-               +-------------->| per column: husla_precharge,       |
-                               | husla_write_driver, husla_sense_amp|
-                               +-------------------+---------------+
+               |             +---------------------v---------------+
+               +------------>| per column: husla_precharge,         |
+                             | husla_write_driver, husla_sense_amp  |
+                             +---------------------+---------------+
                                                    | Q[15:0]
 ```
 
 ## 2 Results
 
-The table below gives every row of the specification with the worst figure
-over its corners. Each figure comes from the schematic, in the `signoff run`
-of CI on a clean clone (see section 6), unless the row says otherwise.
+The table below gives every row of the specification with its worst figure
+over the corners and mismatch samples that the row names. Every figure is
+from the schematic, taken from the `signoff run` that CI made on a clean
+clone on 2026-12-25 (section 6).
 
-| Row | Limit | Result | Worst at | Run |
-|---|---|---|---|---|
-| checkerboard_all_bits | 0 errors | 0 | tt | march_full |
-| inverse_all_bits | 0 errors | 0 | tt | march_inverse |
-| checkerboard_rows | 0 errors | RESULT | every corner, 2 samples | march_rows |
-| access_time | 8 ns or less | RESULT | | march_rows |
-| replica_tracking | 15 mV or less | RESULT | | march_rows |
-| read_snm | 70 mV or more, mean minus 3 sigma | RESULT | | snm, 30 samples |
-| read_snm_stretch | 90 mV or more | RESULT | | snm, 30 samples |
-| write_margin | 150 mV or more, worst sample | RESULT | | write_margin, 30 samples |
-| wordline_trim | within 30 mV of 0.78 V | RESULT | | trim |
-| wordline_range | 0.66 to 0.93 V | RESULT | | trim |
-| supply_current | 130 uA or less | RESULT | tt | power |
-| standby_current | 10 uA or less | RESULT | ff_hot | standby |
-| sense_offset (own row) | 8 mV sigma or less | RESULT | tt | sense_offset, 30 samples |
-| model_access | within 15 % | not built | | |
-| read_failure_stretch | below 1e-6 a bit | not built | | |
-| bist_* | 0 failures, no negative slack | not built | | |
+RESULTS_TABLE
 
 The specification judges checkerboard_rows and access_time on the extracted
-array. Until the core is drawn they are met on the schematic only, and the
-pending list says so.
+array. They are met on the schematic core only, and the pending list keeps
+them open until the drawn core is extracted.
+
+The plot below shows the replica wordline against the trim code at 27 C and
+1.2 V for each process corner, from the trim runs of the same sign-off
+(`make plots`). The band is the 30 mV trim window.
+
+![Replica level against trim code](doc/trim_codes.png)
 
 ## 3 Pins
 
@@ -85,7 +75,7 @@ falling edge before the access edge, so they must be valid half a cycle
 | WE | input | high for a write, low for a read |
 | A[3:0] | input | word address |
 | D[15:0] | input | write data |
-| Q[15:0] | output | read data, held until the next read, loaded by one gate and 10 fF |
+| Q[15:0] | output | read data, held until the next read, for one gate and 10 fF |
 | TRIM[2:0] | input | clamp width code, static |
 | IREF | input | 4 uA reference current sunk into the macro |
 | VREP | analog output | replica read wordline behind 0.5 Mohm, for trim |
@@ -95,15 +85,14 @@ falling edge before the access edge, so they must be valid half a cycle
 Trim is a settled DC reading at 27 C and 1.2 V. CS is held high and WE low,
 and CLK is stopped high in a read, so RDE, WLEN and the replica's dummy
 wordline stay up. Each of the eight TRIM codes is applied in turn and VREP is
-read once it has settled. VREP is loaded by 2 pF in every bench. The trim
-script `husla/trim.py` picks the code whose reading is nearest 0.78 V. It
-fails when a reading is missing or garbled, when the readings are not
-monotonic in the code, when a step lies outside 5 to 40 mV, or when no code
-reads within 20 mV of 0.78 V.
+read once it has settled. The trim script `husla/trim.py` picks the code
+whose reading is nearest 0.78 V. It fails when a reading is missing or
+garbled, when the readings are not monotonic in the code, when a step lies
+outside 5 to 40 mV, or when no code reads within 20 mV of 0.78 V.
 
 ## 5 Running it
 
-The sign-off command `signoff` must be installed, and ngspice 45 with the
+The sign-off command `signoff` must be installed, with ngspice 45 and the
 ihp-sg13g2 kit under `$PDK_ROOT`. Only a `signoff run` whose last line is
 SIGNOFF PASS is signed off. The two commands below do all the set-up on a
 fresh machine. The first runs the typical checkerboard on all 256 bits, and
@@ -115,7 +104,7 @@ the second passes the tests of the project's own scripts.
 `make BENCH CORNER=NAME` runs one bench at one corner (for example
 `make march_rows CORNER=ss_cold`), and `make signoff` runs the whole
 sign-off as CI does. Both set up a Python environment in `build/venv` with
-the packages of `requirements.txt`.
+the packages of `requirements.txt` (numpy, matplotlib, pytest).
 
 ## 6 Benches and run time
 
@@ -123,12 +112,14 @@ Every bench that uses the read wordline first runs production trim on the
 whole macro at 27 C and 1.2 V with the corner's process and mismatch sample,
 then runs at the corner on the chosen code with the same netlist and seed.
 Macro runs start from the standby operating point with every cell holding a
-defined state, drive every pin through 500 ohm with 100 ps edges, and load
-IREF and VREP with 2 pF each. The table below gives the CPU time of one run
-of each bench on this machine, and the runs that CI makes.
+defined state, drive every pin through 500 ohm with 100 ps edges, load Q with
+one kit inverter and 10 fF, and load IREF and VREP with 2 pF each.
 
-| Bench | Rows | Runs in CI | CPU time a run |
-|---|---|---|---|
+The table below gives the runs of each bench in CI and their time. Each
+ngspice run uses one thread, so the time of a run is about its CPU time. It
+was read from the run folders of the CI sign-off, with 8 runs in parallel
+on 8 cores.
+
 CPU_TABLE
 
 CI_TIME
