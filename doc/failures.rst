@@ -104,3 +104,16 @@ minutes. It started before every cell was given a state (failure 6), and a
 later two-cycle deck showed the cold operating point alone taking about 4
 minutes in dynamic gmin stepping. With every cell decided the whole run took
 about 23 minutes, and march_rows now has a limit of 60 minutes.
+
+10 No operating point at ss, -40 C
+----------------------------------
+
+In the CI sign-off on a clean clone, the trim bench's level run at ss_cold
+and -40 C (1.2 V) found no operating point. Dynamic gmin, true gmin and
+source stepping all failed, and the transient operating point stopped with
+"timestep too small" at node IREF after 24 minutes. In standby VCL and the
+replica's clamp node are held only by leakage, which at -40 C is tiny, and
+since the read pull-ups' wells were tied to VCL (failure 8) the node also
+carries their junctions. Every macro deck now gives VCL and the replica node
+a nodeset just below VDD, with IREF at 0.6 V. The same deck then converged
+in the first stepping method and the whole run took 4.4 minutes.
