@@ -116,4 +116,6 @@ replica's clamp node are held only by leakage, which at -40 C is tiny, and
 since the read pull-ups' wells were tied to VCL (failure 8) the node also
 carries their junctions. Every macro deck now gives VCL and the replica node
 a nodeset just below VDD, with IREF at 0.6 V. The same deck then converged
-in the first stepping method and the whole run took 4.4 minutes.
+in the first stepping method and the whole run took 4.4 minutes. The
+standby bench at ff_hot, which had run for over 25 minutes in the same CI
+sign-off, then took about 3 minutes and read 9.939 uA.
