@@ -46,10 +46,37 @@ below comes from the schematic with estimated wire loads.
 
 The table below gives every row of the specification with its worst figure
 over the corners and mismatch samples that the row names. Every figure is
-from the schematic, taken from the `signoff run` that CI made on a clean
-clone on 2026-12-25 (section 6).
+from the schematic. Unless the text below the table says otherwise, it was
+taken from the `signoff run` that CI made on a clean clone of commit aafce4e
+on 2026-12-25 (section 6).
 
-RESULTS_TABLE
+| Row | Limit | Result | Worst at | Bench |
+|---|---|---|---|---|
+| checkerboard_all_bits | 0 errors | 0 | tt | march_full |
+| inverse_all_bits | 0 errors | 0 | tt | march_inverse |
+| checkerboard_rows | 0 errors | 0 | every corner, 2 samples | march_rows |
+| access_time | 8 ns or less | 5.52 ns | ss_cold, sample 2 | march_rows |
+| replica_tracking | 15 mV or less | 8.5 mV | ff_hot, sample 2 | march_rows |
+| read_snm | 70 mV or more, mean minus 3 sigma | 258.8 mV | fs_hot, 30 samples | snm |
+| read_snm_stretch | 90 mV or more, mean minus 3 sigma | 258.8 mV | fs_hot, 30 samples | snm |
+| write_margin | 150 mV or more, worst sample | 220.7 mV | sf_cold, 30 samples | write_margin |
+| wordline_trim | within 30 mV of 0.78 V at 27 C | 10.3 mV | tt (code 4) | trim |
+| wordline_range | 0.66 to 0.93 V, -40 to 125 C | 0.744 to 0.857 V | ss_cold | trim (see below) |
+| supply_current | 130 uA or less | 128.2 uA | tt | power |
+| standby_current | 10 uA or less | 9.94 uA | ff_hot | standby (see below) |
+| sense_offset (own row) | 8 mV or less, sigma | 7.86 mV | tt, 30 samples | sense_offset |
+| model_access | within 15 % | not built | | model |
+| read_failure_stretch | below 1e-6 a bit at 1.08 V | not built | | model |
+| bist rows | 0 failures, no negative slack | not built | | bist, bist_flow |
+
+In that sign-off two runs gave no value. The trim level run at ss_cold and
+-40 C found no operating point, and the standby run at ff_hot had not
+finished after 30 minutes. Both were fixed by a nodeset on the floating
+clamp nodes (failure 10 in `doc/failures.rst`). Their figures above come from
+`signoff sim` runs of the trim bench at ss_cold and sf_cold and of the
+standby bench at ff_hot after that fix, and the whole sign-off has not been
+run again since. The supply and standby currents stand within 2 % and 0.6 %
+of their limits.
 
 The specification judges checkerboard_rows and access_time on the extracted
 array. They are met on the schematic core only, and the pending list keeps
@@ -57,7 +84,7 @@ them open until the drawn core is extracted.
 
 The plot below shows the replica wordline against the trim code at 27 C and
 1.2 V for each process corner, from the trim runs of the same sign-off
-(`make plots`). The band is the 30 mV trim window.
+(`make plots`, schematic). The band is the 30 mV trim window.
 
 ![Replica level against trim code](doc/trim_codes.png)
 
@@ -120,9 +147,26 @@ ngspice run uses one thread, so the time of a run is about its CPU time. It
 was read from the run folders of the CI sign-off, with 8 runs in parallel
 on 8 cores.
 
-CPU_TABLE
+| Bench | Rows | Runs in CI | Time a run (min) |
+|---|---|---|---|
+| march_full | checkerboard_all_bits | tt | 38 |
+| march_inverse | inverse_all_bits | tt | 35 |
+| march_rows | checkerboard_rows, access_time, replica_tracking | 5 corners x 2 samples | 11 to 38, median 20 |
+| trim | wordline_trim, wordline_range | 5 corners x 3 temperatures | 4 to 28, median 13 |
+| snm | read_snm, read_snm_stretch | 5 corners x 30 samples | 0.1 to 0.2 |
+| write_margin | write_margin | 5 corners x 30 samples | under 0.1 |
+| power | supply_current | tt | 18 |
+| standby | standby_current | ff_hot | over 30 (3 after the fix) |
+| sense_offset | sense_offset | tt x 30 samples | 0.1 |
+| planted fault | wordline_trim on the patched copy | 5 corners | about 5 |
 
-CI_TIME
+The runs of that sign-off add up to about 540 minutes, and its spec check
+alone took 91 minutes of wall time on 8 cores, far over the 30-minute aim.
+On 2 cores the same work would take about 4.5 hours against the 120-minute
+limit. Much of it went into operating points that the nodeset of failure 10
+now shortens (standby fell from over 30 minutes to 3), but a whole
+sign-off with it has not been timed yet. The pending list keeps the CI time
+open.
 
 ## 7 Open items
 
