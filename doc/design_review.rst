@@ -54,8 +54,8 @@ the row says otherwise.
      - The march is split into march_full and march_inverse, benches use a
        0.5 ns step, and the planted fault is aimed at the trim bench.
      - the time of each bench in the README and the wall time of CI. The
-       last whole sign-off took 91 minutes in its spec check on 8 cores,
-       so this finding is still open and listed as pending.
+       last CI run took 105 minutes on 8 cores, so this finding is still
+       open and listed as pending.
    * - R5
      - A replica with 16 access gates held on through the read never droops
        with VCL.

@@ -158,10 +158,12 @@ on 8 cores.
 | power | supply_current | tt | 18 |
 | standby | standby_current | ff_hot | over 30 (3 after the fix) |
 | sense_offset | sense_offset | tt x 30 samples | 0.1 |
-| planted fault | wordline_trim on the patched copy | 5 corners | about 5 |
+| planted fault | wordline_trim on the patched copy | 5 corners | 14, all 5 in parallel |
 
-The runs of that sign-off add up to about 540 minutes, and its spec check
-alone took 91 minutes of wall time on 8 cores, far over the 30-minute aim.
+The runs of that sign-off add up to about 540 minutes. CI took 105 minutes
+of wall time on 8 cores, 91 of them in the spec check and 14 in the planted
+fault, far over the 30-minute aim. Its verdict was SIGNOFF FAIL, on the two
+runs named in section 2, and the planted fault was caught.
 On 2 cores the same work would take about 4.5 hours against the 120-minute
 limit. Much of it went into operating points that the nodeset of failure 10
 now shortens (standby fell from over 30 minutes to 3), but a whole
