@@ -104,7 +104,10 @@ def deck(cycles, vdd, stop, trim_steps=None, code=0, preload=None, probes=(), he
         for bit in range(3):
             pins[f"trim{bit}"] = [(0.0, (code >> bit) & 1)]
 
-    lines = [".option method=gear reltol=1e-4",
+    # KLU rather than Sparse 1.3 for the 1.8k-device matrix: a 40 ns trim
+    # run at tt took 95 s of CPU instead of 236 s, with the dummy wordline
+    # within 0.2 mV of the Sparse run.
+    lines = [".option method=gear reltol=1e-4 klu",
              "VDD vdd 0 {vdd}", "VSS vss 0 0", "VIO vio 0 {vdd}",
              "IREF vio iref 4u", "CIREF iref 0 2p"]
     for name, changes in pins.items():
@@ -131,6 +134,11 @@ def deck(cycles, vdd, stop, trim_steps=None, code=0, preload=None, probes=(), he
             level = vdd if (word >> bit) & 1 else 0.0
             cell = f"xmacro.xarray.xr{address_value}c{bit}"
             settings.append(f"v({cell}.q)={level:.3g} v({cell}.qb)={vdd - level:.3g}")
+    # The output latches start low too. Left free, the operating point put
+    # most of them balanced near 0.59 V, drawing about 20 uA each until the
+    # first clock.
+    for bit in range(BITS):
+        settings.append(f"v(q{bit})=0 v(xmacro.xsa{bit}.qb)={vdd:.3g}")
     lines.append(".ic " + " ".join(settings))
 
     saved = ["v(clk)", "i(vdd)"] + [f"v(q{bit})" for bit in range(BITS)] + list(probes)
