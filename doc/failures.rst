@@ -119,3 +119,15 @@ a nodeset just below VDD, with IREF at 0.6 V. The same deck then converged
 in the first stepping method and the whole run took 4.4 minutes. The
 standby bench at ff_hot, which had run for over 25 minutes in the same CI
 sign-off, then took about 3 minutes and read 9.939 uA.
+
+11 Output latches balanced at the operating point
+-------------------------------------------------
+
+A 40 ns cut of the tt trim deck from the CI sign-off of failure 10, run
+again to time the linear solver, showed 13 of the 16 output latches
+balanced near 0.59 V in the operating point, so that the macro drew about
+308 uA from VDD until the first clock edge instead of about 34 uA. Only
+the cells had been given a state (failure 6). A transient run has no noise
+to tip a balanced latch, so the state only ended when the clock moved the
+sense amplifiers. Every macro deck now starts Q low and QB high in every
+output latch as well.
