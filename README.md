@@ -47,8 +47,9 @@ below comes from the schematic with estimated wire loads.
 The table below gives every row of the specification with its worst figure
 over the corners and mismatch samples that the row names. Every figure is
 from the schematic. Unless the text below the table says otherwise, it was
-taken from the `signoff run` that CI made on a clean clone of commit aafce4e
-on 2026-12-25 (section 6).
+taken from the `signoff run` that CI made on a clean clone of commit edb7fc6
+on 2026-12-25 (section 6), whose verdict was SIGNOFF OPEN: every built row
+met, with the rows of the parts not built yet open on the pending list.
 
 | Row | Limit | Result | Worst at | Bench |
 |---|---|---|---|---|
@@ -61,22 +62,18 @@ on 2026-12-25 (section 6).
 | read_snm_stretch | 90 mV or more, mean minus 3 sigma | 258.8 mV | fs_hot, 30 samples | snm |
 | write_margin | 150 mV or more, worst sample | 220.7 mV | sf_cold, 30 samples | write_margin |
 | wordline_trim | within 30 mV of 0.78 V at 27 C | 10.3 mV | tt (code 4) | trim |
-| wordline_range | 0.66 to 0.93 V, -40 to 125 C | 0.744 to 0.857 V | ss_cold | trim (see below) |
+| wordline_range | 0.66 to 0.93 V, -40 to 125 C | 0.744 to 0.857 V | ss_cold, -40 and 125 C | trim |
 | supply_current | 130 uA or less | 128.2 uA | tt | power |
-| standby_current | 10 uA or less | 9.94 uA | ff_hot | standby (see below) |
+| standby_current | 10 uA or less | 9.94 uA | ff_hot | standby |
 | sense_offset (own row) | 8 mV or less, sigma | 7.86 mV | tt, 30 samples | sense_offset |
 | model_access | within 15 % | not built | | model |
 | read_failure_stretch | below 1e-6 a bit at 1.08 V | not built | | model |
 | bist rows | 0 failures, no negative slack | not built | | bist, bist_flow |
 
-In that sign-off two runs gave no value. The trim level run at ss_cold and
--40 C found no operating point, and the standby run at ff_hot had not
-finished after 30 minutes. Both were fixed by a nodeset on the floating
-clamp nodes (failure 10 in `doc/failures.rst`). Their figures above come from
-`signoff sim` runs of the trim bench at ss_cold and sf_cold and of the
-standby bench at ff_hot after that fix, and the whole sign-off has not been
-run again since. The supply and standby currents stand within 2 % and 0.6 %
-of their limits.
+The supply and standby currents stand within 2 % and 0.6 % of their
+limits, and the sense offset within 2 %. The wordline_trim row is judged at
+27 C only; at the range ends the trimmed level moves by up to 36 mV at
+-40 C and 77 mV at 125 C, inside the wordline_range row.
 
 The specification judges checkerboard_rows and access_time on the extracted
 array. They are met on the schematic core only, and the pending list keeps
@@ -142,33 +139,34 @@ Macro runs start from the standby operating point with every cell holding a
 defined state, drive every pin through 500 ohm with 100 ps edges, load Q with
 one kit inverter and 10 fF, and load IREF and VREP with 2 pF each.
 
+The whole-macro decks are solved with KLU, which took a 40 ns cut of the
+tt trim deck from 236 s to 95 s of CPU time against Sparse 1.3, with the
+dummy wordline within 0.2 mV.
+
 The table below gives the runs of each bench in CI and their time. Each
 ngspice run uses one thread, so the time of a run is about its CPU time. It
-was read from the run folders of the CI sign-off, with 8 runs in parallel
-on 8 cores.
+was read from the file times in the run folders of the CI sign-off of
+section 2, with 8 runs in parallel on 8 cores.
 
 | Bench | Rows | Runs in CI | Time a run (min) |
 |---|---|---|---|
-| march_full | checkerboard_all_bits | tt | 38 |
-| march_inverse | inverse_all_bits | tt | 35 |
-| march_rows | checkerboard_rows, access_time, replica_tracking | 5 corners x 2 samples | 11 to 38, median 20 |
-| trim | wordline_trim, wordline_range | 5 corners x 3 temperatures | 4 to 28, median 13 |
+| march_full | checkerboard_all_bits | tt | 20.9 |
+| march_inverse | inverse_all_bits | tt | 21.1 |
+| march_rows | checkerboard_rows, access_time, replica_tracking | 5 corners x 2 samples | 8.1 to 10.9, median 9.7 |
+| trim | wordline_trim, wordline_range | 5 corners x 3 temperatures | 2.8 to 4.4, median 3.2 |
 | snm | read_snm, read_snm_stretch | 5 corners x 30 samples | 0.1 to 0.2 |
 | write_margin | write_margin | 5 corners x 30 samples | under 0.1 |
-| power | supply_current | tt | 18 |
-| standby | standby_current | ff_hot | over 30 (3 after the fix) |
-| sense_offset | sense_offset | tt x 30 samples | 0.1 |
-| planted fault | wordline_trim on the patched copy | 5 corners | 14, all 5 in parallel |
+| power | supply_current | tt | 7.3 |
+| standby | standby_current | ff_hot | 1.4 |
+| sense_offset | sense_offset | tt x 30 samples | under 0.1 |
+| planted fault | wordline_trim on the patched copy | 5 corners | 2.8 to 3.5 |
 
-The runs of that sign-off add up to about 540 minutes. CI took 105 minutes
-of wall time on 8 cores, 91 of them in the spec check and 14 in the planted
-fault, far over the 30-minute aim. Its verdict was SIGNOFF FAIL, on the two
-runs named in section 2, and the planted fault was caught.
-On 2 cores the same work would take about 4.5 hours against the 120-minute
-limit. Much of it went into operating points that the nodeset of failure 10
-now shortens (standby fell from over 30 minutes to 3), but a whole
-sign-off with it has not been timed yet. The pending list keeps the CI time
-open.
+The runs of that sign-off add up to about 238 minutes. CI took 36 minutes
+of wall time on 8 cores, 32 of them in the spec check and 3.5 in the
+planted fault, over the 30-minute aim, and the planted fault was caught.
+The two march runs of all words, 21 minutes each, set the floor. On 2
+cores the same work comes to about 120 minutes, at the limit, so the
+pending list keeps the CI time open.
 
 ## 7 Open items
 
