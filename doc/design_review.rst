@@ -52,10 +52,12 @@ the row says otherwise.
        one unsplit march of all words overruns a bench's time-out.
      - serious
      - The march is split into march_full and march_inverse, benches use a
-       0.5 ns step, and the planted fault is aimed at the trim bench.
-     - the time of each bench in the README and the wall time of CI. The
-       last CI run took 105 minutes on 8 cores, so this finding is still
-       open and listed as pending.
+       0.5 ns step, the planted fault is aimed at the trim bench, and
+       the whole-macro decks use the KLU solver.
+     - the time of each bench in the README and the wall time of CI. With
+       the whole-macro decks solved by KLU, CI took 36 minutes on 8 cores
+       and 114 minutes on 2, inside the limit but over the 30-minute aim,
+       so the CI time stays on the pending list.
    * - R5
      - A replica with 16 access gates held on through the read never droops
        with VCL.
@@ -89,8 +91,9 @@ the row says otherwise.
        shrinks the split at SAE, and the schematic would still pass.
      - serious
      - march_rows and the model will include the extracted husla_core.
-       Until the core is drawn, checkerboard_rows, access_time and
-       model_access stay on the pending list.
+       Until the core is drawn, model_access stays a pending row, and
+       checkerboard_rows and access_time, which pass on the schematic,
+       stay open on the pending list under extracted_rows.
      - not covered yet, listed as pending
    * - R10
      - VREP had no defined load or measuring state. With 2 pF on the

@@ -164,9 +164,12 @@ section 2, with 8 runs in parallel on 8 cores.
 The runs of that sign-off add up to about 238 minutes. CI took 36 minutes
 of wall time on 8 cores, 32 of them in the spec check and 3.5 in the
 planted fault, over the 30-minute aim, and the planted fault was caught.
-The two march runs of all words, 21 minutes each, set the floor. On 2
-cores the same work comes to about 120 minutes, at the limit, so the
-pending list keeps the CI time open.
+The two march runs of all words, 21 minutes each, set the floor. A
+second CI run on a clean clone of commit 7dfdbf4, held to 2 cores with
+`taskset -c 0,1`, took 114 minutes (104 in the spec check, 9.6 in the
+planted fault) with the same figures and verdict, 6 minutes inside the
+120-minute limit. The pending list keeps the CI time open for the missed
+30-minute aim and the thin margin on 2 cores.
 
 ## 7 Open items
 
