@@ -55,8 +55,6 @@ def deck(vdd):
     first_check = BISECTIONS + 2
     samples = [SAE_DELAY + k * PERIOD + SAMPLE for k in range(4)]
     return f"""
-.option method=gear reltol=1e-4
-
 * supply and enable
 VSUPPLY VDD 0 {vdd}
 VSAE SAE_SOURCE 0 PULSE(0 {vdd} {ns(SAE_DELAY)} {ns(EDGE)} {ns(EDGE)} {ns(SAE_WIDTH)} {ns(PERIOD)})

@@ -18,7 +18,7 @@ RAMP_END   = 110e-9
 # few mismatch samples (tt 13, sf_cold 12) stopped there with 'timestep too
 # small' on the wordline.
 DECK = """
-.option method=gear reltol=1e-4 trtol=1
+.option trtol=1
 .param side=0
 VDD  vdd 0 {vdd}
 VSS  vss 0 0

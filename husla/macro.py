@@ -107,7 +107,7 @@ def deck(cycles, vdd, stop, trim_steps=None, code=0, preload=None, probes=(), he
     # KLU rather than Sparse 1.3 for the 1.8k-device matrix: a 40 ns trim
     # run at tt took 95 s of CPU instead of 236 s, with the dummy wordline
     # within 0.2 mV of the Sparse run.
-    lines = [".option method=gear reltol=1e-4 klu",
+    lines = [".option klu",
              "VDD vdd 0 {vdd}", "VSS vss 0 0", "VIO vio 0 {vdd}",
              "IREF vio iref 4u", "CIREF iref 0 2p"]
     for name, changes in pins.items():

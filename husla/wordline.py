@@ -11,7 +11,6 @@ TRIM_VDD  = 1.2
 VREP_LOAD = "2p"
 INCLUDES  = ["cells/husla_replica.spice"]
 
-OPTIONS = ".option method=gear reltol=1e-4"
 
 # supplies, reference and static pins
 SOURCES = """
@@ -58,7 +57,7 @@ def set_code(code):
 
 def circuit(load_lines):
     """The read wordline circuit with the bench's own load on WL."""
-    return "\n".join([OPTIONS, SOURCES, CIRCUIT] + list(load_lines))
+    return "\n".join([SOURCES, CIRCUIT] + list(load_lines))
 
 
 def trim(session, netlist_text, probes=None):
