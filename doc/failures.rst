@@ -123,11 +123,12 @@ sign-off, then took about 3 minutes and read 9.939 uA.
 11 Output latches balanced at the operating point
 -------------------------------------------------
 
-A 40 ns cut of the tt trim deck from the CI sign-off of failure 10, run
-again to time the linear solver, showed 13 of the 16 output latches
-balanced near 0.59 V in the operating point, so that the macro drew about
-308 uA from VDD until the first clock edge instead of about 34 uA. Only
-the cells had been given a state (failure 6). A transient run has no noise
-to tip a balanced latch, so the state only ended when the clock moved the
-sense amplifiers. Every macro deck now starts Q low and QB high in every
-output latch as well.
+A 40 ns cut of the schematic trim deck of a tt march_rows run, run again
+with Sparse 1.3 and with KLU to time the linear solver, showed 13 of the
+16 output latches balanced near 0.59 V in the Sparse operating point. That
+run drew about 308 uA from VDD until the first clock edge, and the KLU run,
+whose operating point had every latch low, drew about 34 uA. Only the cells
+had been given a state (failure 6), and a transient run has no noise to tip
+a balanced latch. The latches stayed balanced until after the first clock
+edge. Every macro deck now starts Q low and QB high in every output latch
+as well.

@@ -139,9 +139,9 @@ Macro runs start from the standby operating point with every cell holding a
 defined state, drive every pin through 500 ohm with 100 ps edges, load Q with
 one kit inverter and 10 fF, and load IREF and VREP with 2 pF each.
 
-The whole-macro decks are solved with KLU, which took a 40 ns cut of the
-tt trim deck from 236 s to 95 s of CPU time against Sparse 1.3, with the
-dummy wordline within 0.2 mV.
+The whole-macro decks are solved with KLU. A 40 ns cut of the schematic
+trim deck of a tt march_rows run took 95 s of CPU time with KLU and 236 s
+with Sparse 1.3, with the dummy wordline within 0.2 mV.
 
 The table below gives the runs of each bench in CI and their time. Each
 ngspice run uses one thread, so the time of a run is about its CPU time. It
