@@ -168,7 +168,8 @@ The two march runs of all words, 21 minutes each, set the floor. A
 second CI run on a clean clone of commit 7dfdbf4, held to 2 cores with
 `taskset -c 0,1`, took 114 minutes (104 in the spec check, 9.6 in the
 planted fault) with the same figures and verdict, 6 minutes inside the
-120-minute limit. The pending list keeps the CI time open for the missed
+120-minute limit. A last CI run on 8 cores, on a clean clone of commit cfb5fe8, gave the
+same figures and verdict in 34 minutes. The pending list keeps the CI time open for the missed
 30-minute aim and the thin margin on 2 cores.
 
 ## 7 Open items
