@@ -2,14 +2,17 @@
 # Makefile  netlists, tests and benches of the Husla macro
 # ----------------------------------------------------------------------------
 CONFIG  := signoff/husla.toml
+CORE    := signoff/husla_core.toml
 VENV    := build/venv
 PYTHON  := $(VENV)/bin/python
 CORNER  := tt
 RUN     := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+GDS     := build/layout/husla_core.gds
 
 BENCHES := march_full march_inverse march_rows power standby trim snm write_margin sense_offset
 
-.PHONY: all netlists test main signoff plots $(BENCHES)
+.PHONY: all netlists layout test main signoff plots core_trim $(BENCHES)
 
 all: test
 
@@ -28,6 +31,16 @@ cells/husla_array.spice: cells/gen_array.py
 cells/husla_macro.spice: cells/gen_macro.py
 	python3 cells/gen_macro.py
 
+# drawn core, GDS with the resistor layers that Magic leaves out
+layout: $(GDS)
+
+$(GDS): layout/husla_core.tcl layout/resistor_layers.py
+	@test -n "$(PYTHON_EXE)" || (echo "PYTHON_EXE must name a python with the klayout module"; exit 1)
+	mkdir -p build/layout
+	$(MAGIC) layout/husla_core.tcl > build/layout_magic.log 2>&1 || (tail -20 build/layout_magic.log; exit 1)
+	test -f $(GDS)
+	$(PYTHON_EXE) layout/resistor_layers.py $(GDS)
+
 # tests of the project's own scripts
 test: $(VENV)/ready netlists
 	$(RUN) python3 -m pytest -q tests
@@ -36,13 +49,24 @@ test: $(VENV)/ready netlists
 main: march_full
 
 # one bench at one corner, for example: make trim CORNER=ss_cold
-$(BENCHES): $(VENV)/ready netlists
+$(BENCHES): $(VENV)/ready netlists layout
 	$(RUN) signoff sim $(CONFIG) $@ --corner $(CORNER)
 
+core_trim: $(VENV)/ready layout
+	$(RUN) signoff sim $(CORE) $@ --corner $(CORNER)
+
 # the whole sign-off, as CI runs it
-signoff: $(VENV)/ready netlists
+signoff: $(VENV)/ready netlists layout
+	$(RUN) signoff run $(CORE)
 	$(RUN) signoff run $(CONFIG)
 
 # datasheet plot from the last whole sign-off
-plots: $(VENV)/ready
+plots: $(VENV)/ready layout
 	PYTHONPATH=. $(PYTHON) doc/plot_trim.py build/signoff/husla doc/trim_codes.png
+	$(PYTHON_EXE) doc/plot_layout.py $(GDS) doc/husla_core.png
+
+# LU.b tie distance and wide-metal spacing of the drawn core
+.PHONY: rules
+rules: layout
+	@test -n "$(PYTHON_EXE)" || (echo "PYTHON_EXE must name a python with the klayout module"; exit 1)
+	$(PYTHON_EXE) husla/layout_rules.py $(GDS)

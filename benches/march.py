@@ -4,6 +4,8 @@
 # ----------------------------------------------------------------------------
 import sys
 
+import numpy as np
+
 from husla import macro
 from husla.macro import Cycle
 from husla.ngspice import Session, SimulationError, figure
@@ -48,9 +50,9 @@ def expected_words(cycles, preload):
     return expected
 
 
-def replica_error(time, vectors, cycles, vdd):
-    """Largest gap between the dummy and the selected wordline at SAE."""
-    worst = 0.0
+def sense_times(time, vectors, cycles, vdd):
+    """SAE rise of every read cycle, by cycle index."""
+    times = {}
     for index, cycle in enumerate(cycles):
         if cycle.op != "read":
             continue
@@ -59,10 +61,77 @@ def replica_error(time, vectors, cycles, vdd):
                                rising=True)
         if sense is None:
             raise SimulationError(f"SAE never rose in cycle {index}")
-        wordline = vectors[f"v(xmacro.wl{cycle.address})"]
-        gap = abs(macro.value_at(time, vectors["v(xmacro.xrep.dwl)"], sense)
+        times[index] = sense
+    return times
+
+
+def replica_error(time, vectors, cycles, names, vdd):
+    """Largest gap between the dummy and the selected wordline at SAE."""
+    worst = 0.0
+    for index, sense in sense_times(time, vectors, cycles, vdd).items():
+        wordline = vectors[names[f"wl{cycles[index].address}"]]
+        gap = abs(macro.value_at(time, vectors[names["xrep.dwl"]], sense)
                   - macro.value_at(time, wordline, sense))
         worst = max(worst, gap)
+    return worst
+
+
+def smallest_split(time, vectors, cycles, vdd):
+    """Smallest |BL - BLB| at SAE over every bit read."""
+    splits = []
+    for sense in sense_times(time, vectors, cycles, vdd).values():
+        for bit in range(macro.BITS):
+            splits.append(abs(macro.value_at(time, vectors[f"v(xmacro.bl{bit})"], sense)
+                              - macro.value_at(time, vectors[f"v(xmacro.blb{bit})"], sense)))
+    if not splits:
+        raise SimulationError("no read to take a bitline split from")
+    return min(splits)
+
+
+def wordline_overshoot(time, vectors, cycles, names, vdd):
+    """Largest rise of the read wordline above its settled level, over each read cycle.
+
+    The settled level is the wordline 0.3 ns before the falling clock edge.
+    The excursion is searched from the rising edge to the next one.
+    """
+    worst = None
+    for index, cycle in enumerate(cycles):
+        if cycle.op != "read":
+            continue
+        edge = macro.rise(index)
+        wordline = vectors[names[f"wl{cycle.address}"]]
+        settled = macro.value_at(time, wordline, edge + macro.CYCLE / 2 - 0.3e-9)
+        if settled < 0.3 * vdd:
+            raise SimulationError(f"read wordline of cycle {index} was not up before the falling edge")
+        window = (time >= edge) & (time <= edge + macro.CYCLE)
+        excursion = float(np.max(wordline[window])) - settled
+        worst = excursion if worst is None else max(worst, excursion)
+    if worst is None:
+        raise SimulationError("no read cycle to take a wordline excursion from")
+    return worst
+
+
+def precharge_gap(time, vectors, cycles, names, vdd):
+    """Smallest time from the selected wordline below 0.1 V to PRE_N at half supply.
+
+    Taken in every read and write cycle after the falling clock edge. A
+    negative gap means the precharge turned on before the wordline was off.
+    """
+    worst = None
+    for index, cycle in enumerate(cycles):
+        if cycle.op not in ("read", "write"):
+            continue
+        fall = macro.rise(index) + macro.CYCLE / 2
+        wordline = vectors[names[f"wl{cycle.address}"]]
+        off = macro.crossing(time, wordline, 0.1, fall - 1e-9, fall + macro.CYCLE / 2, rising=False)
+        precharge = macro.crossing(time, vectors["v(xmacro.pre_n)"], vdd / 2, fall - 1e-9,
+                                   fall + macro.CYCLE / 2, rising=False)
+        if off is None or precharge is None:
+            raise SimulationError(f"wordline or PRE_N did not fall after cycle {index}")
+        gap = precharge - off
+        worst = gap if worst is None else min(worst, gap)
+    if worst is None:
+        raise SimulationError("no access cycle to take a precharge gap from")
     return worst
 
 
@@ -78,8 +147,12 @@ def main(pattern):
         raise SimulationError(f"unknown pattern {pattern}")
 
     code, _ = macro.trim(session, preload=preload)
-    probes = ["v(xmacro.sae)", "v(xmacro.xrep.dwl)"]
-    probes += sorted({f"v(xmacro.wl{cycle.address})" for cycle in cycles if cycle.op == "read"})
+    flat = macro.flat_core(session)
+    words = sorted({cycle.address for cycle in cycles if cycle.op in ("read", "write")})
+    names = {f"wl{word}": f"v({macro.core_net(f'wl{word}', flat)})" for word in words}
+    names["xrep.dwl"] = f"v({macro.core_net('xrep.dwl', flat)})"
+    probes = ["v(xmacro.sae)", "v(xmacro.pre_n)"] + sorted(set(names.values()))
+    probes += [f"v(xmacro.{side}{bit})" for bit in range(macro.BITS) for side in ("bl", "blb")]
     time, vectors = macro.run(session, f"march_{pattern}", cycles, code, preload=preload, probes=probes)
 
     errors, access = macro.score_reads(time, vectors, cycles, expected_words(cycles, preload),
@@ -89,7 +162,10 @@ def main(pattern):
     figure("code", code)
     figure("bit_errors", errors)
     figure("access_ns", max(access) * 1e9)
-    figure("replica_error_mv", replica_error(time, vectors, cycles, session.vdd) * 1e3)
+    figure("replica_error_mv", replica_error(time, vectors, cycles, names, session.vdd) * 1e3)
+    figure("split_mv", smallest_split(time, vectors, cycles, session.vdd) * 1e3)
+    figure("wl_overshoot_mv", wordline_overshoot(time, vectors, cycles, names, session.vdd) * 1e3)
+    figure("precharge_gap_ps", precharge_gap(time, vectors, cycles, names, session.vdd) * 1e12)
 
 
 if __name__ == "__main__":

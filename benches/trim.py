@@ -6,10 +6,7 @@ import sys
 
 from husla import macro
 from husla import trim as production_trim
-from husla.macro import Cycle
 from husla.ngspice import Session, SimulationError, figure
-
-HOLD = 40e-9
 
 
 def main():
@@ -17,18 +14,14 @@ def main():
     code, _ = macro.trim(session)
 
     # the same read held open, now at the corner and on the chosen code
-    cycles = [Cycle("standby"), Cycle("read", 0)]
-    stop = macro.rise(1) + HOLD
-    time, vectors = macro.run(session, "trim_level", cycles, code,
-                              probes=["v(xmacro.wl0)", "v(xmacro.xrep.dwl)"],
-                              stop=stop, held=1, vrep_start=production_trim.TARGET)
-    wordline = macro.value_at(time, vectors["v(xmacro.wl0)"], stop - 1e-9)
-    replica = macro.value_at(time, vectors["v(xmacro.xrep.dwl)"], stop - 1e-9)
+    wordline_name = f"v({macro.core_net('wl0', macro.flat_core(session))})"
+    point = macro.held_read(session, "trim_level", codes=[code], probes=[wordline_name])[code]
+    wordline = point[wordline_name]
 
     figure("code", code)
     figure("wl_level_v", wordline)
     figure("wl_error_mv", abs(wordline - production_trim.TARGET) * 1e3)
-    figure("replica_dc_mv", abs(replica - wordline) * 1e3)
+    figure("replica_dc_mv", abs(point["v(vrep)"] - wordline) * 1e3)
 
 
 if __name__ == "__main__":

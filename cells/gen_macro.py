@@ -29,17 +29,10 @@ def netlist():
         "RDE RD WR WLEN PRE_N SAE WRE VDD VSS husla_control",
         f"XDEC {bus('A_R', 4)} WLEN {bus('RS_N', ROWS)} VDD VSS husla_decoder",
         "",
-        "* read wordline supply and replica",
-        f"XCLAMP VCL {trim} RDE IREF VDD VSS husla_clamp",
-        f"XREP VREP {trim} RDE WLEN IREF VDD VSS husla_replica",
-        "",
-        "* wordline drivers",
-    ]
-    for row in range(ROWS):
-        lines.append(f"XDRV{row} RS_N{row} RD WR WL{row} VCL VDD VSS husla_wl_driver")
-    lines += ["", "* array",
-              f"XARRAY {bus('BL', COLUMNS)} {bus('BLB', COLUMNS)} {bus('WL', ROWS)} VDD VSS husla_array",
-              "", "* columns"]
+        "* drawn core: array, wordline drivers, clamp and replica",
+        f"XCORE {bus('BL', COLUMNS)} {bus('BLB', COLUMNS)} {bus('RS_N', ROWS)} "
+        f"RD WR RDE WLEN {trim} IREF VREP VDD VSS husla_core",
+        "", "* columns"]
     for column in range(COLUMNS):
         lines.append(f"XPRE{column} BL{column} BLB{column} PRE_N VDD husla_precharge")
         lines.append(f"XWD{column} BL{column} BLB{column} D_R{column} WRE VSS VDD husla_write_driver")
@@ -47,7 +40,6 @@ def netlist():
     lines += ["", "* wire loads"]
     for net in ("RD", "WR", "WRE", "PRE_N", "SAE", "WLEN", "RDE"):
         lines.append(f"CW_{net} {net} VSS {CONTROL_WIRE_FF}f")
-    lines.append("CW_VCL VCL VSS 20f")
     for row in range(ROWS):
         lines.append(f"CW_RS{row} RS_N{row} VSS {ROW_SELECT_WIRE_FF}f")
     lines.append(".ends husla_macro")

@@ -11,7 +11,4 @@ XMN2 QB  Q  VSS VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd
 * pull-up, minimum width and longer than minimum so writes win
 XMP1 Q   QB VDD VDD sg13_lv_pmos w=0.15u l=0.15u as=0.051p ad=0.051p ps=0.98u pd=0.98u
 XMP2 QB  Q  VDD VDD sg13_lv_pmos w=0.15u l=0.15u as=0.051p ad=0.051p ps=0.98u pd=0.98u
-* storage node wiring
-C1 Q  VSS 0.3f
-C2 QB VSS 0.3f
 .ends husla_bitcell

@@ -110,8 +110,4 @@ XMBE VCL RDE NB VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68
 * VCL decoupling, 14u x 14u MIM for 0.3 pF
 XCV VCL VSS cap_cmim w=14u l=14u
 
-* wire loads
-CGC GC  VSS 5f
-CNB NB  VSS 2f
-CVW VCL VSS 20f
 .ends husla_clamp

@@ -5,7 +5,10 @@
 
 * IREF diode for both bleed mirrors
 XMD IREF IREF VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-CIR IREF VSS 10f
+* Reference decoupling, 26u x 26u MIM for about 1 pF. When RDE rises the
+* eight mirrors leave triode and take gate charge from IREF, so the macro
+* holds its own charge rather than rely on the source's capacitance.
+XCIR IREF VSS cap_cmim w=26u l=26u
 
 * full-size copy of the clamp, bleed and decoupling
 XCLAMP VCLR TRIM0 TRIM1 TRIM2 RDE IREF VDD VSS husla_clamp
@@ -54,8 +57,6 @@ XG28 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u p
 XG29 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XG30 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XG31 VDD DWL VDD VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* row wire, as in the array
-CDW DWL VSS 6.4f
 
 * test pin isolation
 * rhigh of about 0.5 Mohm. With the 2 pF pin load VREP settles in a few us, so

@@ -26,10 +26,9 @@ XMWP2 PUW_N WR  VDD VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48u
 * ss_cold. The 16 read pull-ups share that well in the drawn core.
 XMPR WL PUR_N VCL VCL sg13_lv_pmos w=5u   l=0.13u as=1.7p  ad=1.7p  ps=10.68u pd=10.68u
 XMPW WL PUW_N VDD VDD sg13_lv_pmos w=1.5u l=0.13u as=0.51p ad=0.51p ps=3.68u pd=3.68u
-XMND WL RS_N  VSS VSS sg13_lv_nmos w=1u   l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-
-* local wiring
-CSEL SEL   VSS 1f
-CPR  PUR_N VSS 1f
-CPW  PUW_N VSS 1f
+* The pull-down stack takes the gates of both pull-ups, so the wordline is
+* pulled low the moment RD or WR falls. Driven from RS_N it floated until
+* the decoder deselected the row, and the pull-up's gate edge lifted it.
+XMND1 WL  PUR_N PD  VSS sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.34p ps=4.68u pd=2.34u
+XMND2 PD  PUW_N VSS VSS sg13_lv_nmos w=2u l=0.13u as=0.34p ad=0.68p ps=2.34u pd=4.68u
 .ends husla_wl_driver

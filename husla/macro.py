@@ -7,6 +7,7 @@ from pathlib import Path
 
 import numpy as np
 
+from husla import cells
 from husla import trim as production_trim
 from husla.ngspice import SimulationError
 
@@ -17,10 +18,17 @@ SETTLE     = 5e-9
 PIN_R      = 500
 WORDS      = 16
 BITS       = 16
-INCLUDES   = ["cells/husla_array.spice", "cells/husla_replica.spice", "cells/husla_macro.spice"]
+INCLUDES   = ["cells/husla_macro.spice"]
 TRIM_TEMP  = 27
 TRIM_VDD   = 1.2
-TRIM_SLOT  = 10e-9    # the dummy wordline settles within 0.2 mV of a code step in 9 ns
+
+# reference source and tester meter, as the pins table states them
+IREF_UA      = 4.0
+IREF_OHM     = "10meg"
+IREF_CAP     = "0.2p"
+METER_OHM    = "1g"
+METER_LEAK   = "1n"
+VREP_PIN_CAP = "2p"
 
 CHECKER = 0x5555
 
@@ -47,6 +55,20 @@ def power_up(preload=None):
     memory = {word: checker(word, inverse=True) for word in range(WORDS)}
     memory.update(preload or {})
     return memory
+
+
+def core_is_flat(netlist_text):
+    """True when husla_core in the netlist is an extraction, not the schematic."""
+    body = cells.subcircuit(netlist_text, "husla_core")
+    return not any(line.split()[-1].lower() == "husla_array" for line in body[1:] if line.split())
+
+
+def core_net(path, flat, prefix="xmacro.xcore"):
+    """Probe name of a net inside the core, for example 'xarray.xr0c3.q'.
+
+    The extracted core is flat, with x1/n written as x1_n.
+    """
+    return f"{prefix}." + (path.replace(".", "_") if flat else path)
 
 
 def rise(index):
@@ -84,68 +106,121 @@ def _pins(cycles, clock_high_from=None):
     return pins
 
 
-def deck(cycles, vdd, stop, trim_steps=None, code=0, preload=None, probes=(), held=None,
-         vrep_start=None):
-    """Whole-macro deck: pins driven through PIN_R, Q loaded with one gate and 10 fF.
+def _bench(vdd, flat, preload, sources):
+    """Supplies, reference, pin sources, the macro, its loads and the start state.
 
-    HELD holds CLK high from that cycle on. TRIM_STEPS, when given, does too
-    from its first cycle and steps the TRIM pins through the eight codes, one
-    every TRIM_STEPS[1] seconds from TRIM_STEPS[2].
+    SOURCES maps each input pin to the text of its source. Every pin is
+    driven through PIN_R. The start state is a list of (node, volts): every
+    cell and every output latch decided, the mode registers cleared.
     """
-    if trim_steps:
-        held = trim_steps[0]
-    pins = _pins(cycles, held)
-    if trim_steps:
-        start, slot = trim_steps[2], trim_steps[1]
-        for bit in range(3):
-            pins[f"trim{bit}"] = [(0.0, 0)] + [(start + code_index * slot, (code_index >> bit) & 1)
-                                                for code_index in range(8)]
-    else:
-        for bit in range(3):
-            pins[f"trim{bit}"] = [(0.0, (code >> bit) & 1)]
-
     # KLU rather than Sparse 1.3 for the 1.8k-device matrix: a 40 ns trim
     # run at tt took 95 s of CPU instead of 236 s, with the dummy wordline
     # within 0.2 mV of the Sparse run.
     lines = [".option klu",
              "VDD vdd 0 {vdd}", "VSS vss 0 0", "VIO vio 0 {vdd}",
-             "IREF vio iref 4u", "CIREF iref 0 2p"]
-    for name, changes in pins.items():
-        lines.append(f"V{name} {name}s 0 {_pwl(changes, vdd)}")
+             f"IREF vio iref {IREF_UA}u", f"RIREF vio iref {IREF_OHM}", f"CIREF iref 0 {IREF_CAP}"]
+    for name, source in sources.items():
+        lines.append(f"V{name} {name}s 0 {source}")
         lines.append(f"R{name} {name}s {name} {PIN_R}")
     address = " ".join(f"a{bit}" for bit in range(4))
     data = " ".join(f"d{bit}" for bit in range(BITS))
     output = " ".join(f"q{bit}" for bit in range(BITS))
     lines.append(f"XMACRO clk cs we {address} {data} {output} trim0 trim1 trim2 iref vrep vdd vss husla_macro")
-    lines.append("CVREP vrep 0 2p")
+
+    # VREP pin: tester load and meter, leakage drawn out of the pin
+    lines += [f"CVREP vrep 0 {VREP_PIN_CAP}", f"RMETER vrep 0 {METER_OHM}", f"IMETER vrep 0 {METER_LEAK}"]
     for bit in range(BITS):
         lines.append(f"XLOAD{bit} qload{bit} q{bit} vio 0 sg13g2_inv_1")
         lines.append(f"CQ{bit} q{bit} 0 10f")
+
+    state = []
+    for address_value, word in power_up(preload).items():
+        for bit in range(BITS):
+            level = vdd if (word >> bit) & 1 else 0.0
+            state.append((core_net(f"xarray.xr{address_value}c{bit}.q", flat), level))
+            state.append((core_net(f"xarray.xr{address_value}c{bit}.qb", flat), vdd - level))
+    # The output latches start low too. Left free, the operating point put
+    # most of them balanced near 0.59 V, drawing about 20 uA each until the
+    # first clock.
+    for bit in range(BITS):
+        state += [(f"q{bit}", 0.0), (f"xmacro.xsa{bit}.qb", vdd)]
+    return lines, state
+
+
+def _settings(state):
+    return " ".join(f"v({node})={volts:.4g}" for node, volts in state)
+
+
+def deck(cycles, vdd, stop, code=0, preload=None, probes=(), held=None, vrep_start=None,
+         flat=False):
+    """Whole-macro transient: pins driven through PIN_R, Q loaded with one gate and 10 fF.
+
+    HELD holds CLK high from that cycle on.
+    """
+    pins = _pins(cycles, held)
+    for bit in range(3):
+        pins[f"trim{bit}"] = [(0.0, (code >> bit) & 1)]
+    lines, state = _bench(vdd, flat, preload, {name: _pwl(changes, vdd) for name, changes in pins.items()})
 
     # standby operating point: the mode registers start cleared
     # VCL and the replica's clamp node float in standby, held only by
     # leakage. At ss and -40 C every stepping method failed to find them,
     # so they are hinted at their standby drift level just below VDD.
-    lines.append(f".nodeset v(xmacro.rde)=0 v(iref)=0.6 v(xmacro.vcl)={vdd - 0.05:.4g} "
-                 f"v(xmacro.xrep.vclr)={vdd - 0.05:.4g}")
-    settings = [f"v(vrep)={vrep_start:.4g}"] if vrep_start is not None else []
-    for address_value, word in power_up(preload).items():
-        for bit in range(BITS):
-            level = vdd if (word >> bit) & 1 else 0.0
-            cell = f"xmacro.xarray.xr{address_value}c{bit}"
-            settings.append(f"v({cell}.q)={level:.3g} v({cell}.qb)={vdd - level:.3g}")
-    # The output latches start low too. Left free, the operating point put
-    # most of them balanced near 0.59 V, drawing about 20 uA each until the
-    # first clock.
-    for bit in range(BITS):
-        settings.append(f"v(q{bit})=0 v(xmacro.xsa{bit}.qb)={vdd:.3g}")
-    lines.append(".ic " + " ".join(settings))
+    lines.append(f".nodeset v(xmacro.rde)=0 v(iref)=0.6 v({core_net('vcl', flat)})={vdd - 0.05:.4g} "
+                 f"v({core_net('xrep.vclr', flat)})={vdd - 0.05:.4g}")
+    if vrep_start is not None:
+        state.append(("vrep", vrep_start))
+    lines.append(".ic " + _settings(state))
 
     saved = ["v(clk)", "i(vdd)"] + [f"v(q{bit})" for bit in range(BITS)] + list(probes)
     lines += [".control", "set wr_singlescale",
               "save " + " ".join(saved),
               f"tran 0.5n {stop:.4g}",
               "wrdata macro_wave.txt " + " ".join(saved),
+              'echo "@@ done = 1"', ".endc"]
+    return "\n".join(lines), saved
+
+
+# The VREP pin settles through the 0.5 Mohm isolation resistor into its
+# 2 pF load, a time constant of about 1 us, so each code is held 6 us and
+# read at its end, within 0.1 mV of its settled level for a 22 mV step.
+HELD_SLOT = 6e-6
+HELD_MAX_STEP = 0.5e-6
+
+
+def held_read_deck(vdd, flat, codes, preload=None, probes=()):
+    """A read held open: CLK high, CS high, WE low, word 0, one slot a code.
+
+    RDE, WLEN and RD stay up, so the selected wordline and the replica's
+    dummy wordline sit at their settled levels. The run starts from the
+    operating point of the held read itself, with the registers, cells and
+    output latches set to that state, so the VREP pin and its meter start
+    settled on the first code. The TRIM pins then step to each further code
+    at the start of its slot.
+    """
+    high, low = f"DC {vdd:.4g}", "DC 0"
+    sources = {"clk": high, "cs": high, "we": low}
+    sources.update({f"a{bit}": low for bit in range(4)})
+    sources.update({f"d{bit}": low for bit in range(BITS)})
+    for bit in range(3):
+        steps = [(index * HELD_SLOT, (code >> bit) & 1) for index, code in enumerate(codes)]
+        sources[f"trim{bit}"] = _pwl(steps, vdd)
+    lines, state = _bench(vdd, flat, preload, sources)
+
+    # The falling-edge registers hold CS and the read mode from the last
+    # falling edge, and the address registers hold word 0.
+    control = "xmacro.xctrl"
+    for register in ("xfcs", "xfread"):
+        state += [(f"{control}.{register}.net5", vdd), (f"{control}.{register}.net2", 0.0)]
+    for bit in range(4):
+        state += [(f"{control}.xra{bit}.net6", vdd), (f"{control}.xra{bit}.net4", 0.0)]
+    lines.append(".ic " + _settings(state))
+
+    saved = ["v(vrep)", "v(xmacro.rde)", "v(xmacro.wlen)"] + list(probes)
+    stop = len(codes) * HELD_SLOT
+    lines += [".control", "set wr_singlescale", "save " + " ".join(saved),
+              f"tran 0.5n {stop:.4g} 0 {HELD_MAX_STEP:.3g}",
+              "wrdata held_read.txt " + " ".join(saved),
               'echo "@@ done = 1"', ".endc"]
     return "\n".join(lines), saved
 
@@ -203,43 +278,69 @@ def score_reads(time, vectors, cycles, expected, vdd):
     return errors, access
 
 
+def flat_core(session):
+    return core_is_flat(session.netlist.read_text())
+
+
 def run(session, name, cycles, code, preload=None, probes=(), temp=None, vdd=None,
-        trim_steps=None, stop=None, held=None, vrep_start=None):
+        stop=None, held=None, vrep_start=None):
     supply = session.vdd if vdd is None else vdd
     if stop is None:
         stop = rise(len(cycles) - 1) + CYCLE - 0.5e-9
-    text, saved = deck(cycles, supply, stop, trim_steps=trim_steps, code=code,
-                       preload=preload, probes=probes, held=held, vrep_start=vrep_start)
+    text, saved = deck(cycles, supply, stop, code=code, preload=preload, probes=probes,
+                       held=held, vrep_start=vrep_start, flat=flat_core(session))
     results = session.run(name, text, temp=temp, vdd=vdd, include=INCLUDES)
     if results.get("done") != 1:
         raise SimulationError(f"{name} did not finish")
     return waves(session, saved)
 
 
-def trim(session, preload=None, probe=None):
+def slot_levels(time, columns, codes, slot, start=0.0):
+    """Each column's value at the end of each code's slot, by code.
+
+    COLUMNS maps names to samples on TIME. The slot of the i-th code ends
+    at START + (i + 1) SLOT.
+    """
+    levels = {}
+    for index, code in enumerate(codes):
+        end = start + (index + 1) * slot
+        if len(time) < 2 or time[-1] < end * (1 - 1e-6):
+            raise SimulationError(f"the run stopped before the slot of code {code} ended")
+        levels[code] = {name: value_at(time, values, end) for name, values in columns.items()}
+    return levels
+
+
+def held_read(session, name, codes=range(8), preload=None, probes=(), temp=None, vdd=None):
+    """Settled levels of the held read, a dict of saved names for each code."""
+    supply = session.vdd if vdd is None else vdd
+    codes = list(codes)
+    text, saved = held_read_deck(supply, flat_core(session), codes, preload=preload, probes=probes)
+    results = session.run(name, text, temp=temp, vdd=vdd, include=INCLUDES)
+    if results.get("done") != 1:
+        raise SimulationError(f"{name} did not finish")
+    data = session.table("held_read.txt")
+    if data.shape[1] != len(saved) + 1:
+        raise SimulationError(f"held read table has {data.shape[1]} columns, expected {len(saved) + 1}")
+    columns = {signal: data[:, index + 1] for index, signal in enumerate(saved)}
+    points = slot_levels(data[:, 0], columns, codes, HELD_SLOT)
+    for code, point in points.items():
+        if min(point["v(xmacro.rde)"], point["v(xmacro.wlen)"]) < 0.9 * supply:
+            raise SimulationError(f"{name} lost its read state at code {code} (RDE or WLEN low)")
+    return points
+
+
+def trim(session, preload=None):
     """Production trim on the whole macro at 27 C and 1.2 V.
 
-    CS is high and WE low, so RDE rises at the falling edge and CLK is then
-    held high: a read held open, with WLEN and the dummy wordline up. The
-    eight codes follow one every TRIM_SLOT. The reading is the dummy
-    wordline behind the VREP resistor. The pin load starts at the target
-    level, as a tester's pin does after its first readings. Charging it from
-    0 V would take about 1.5 uA from the replica clamp for several us and
-    read about 7 mV low.
+    CS is high and WE low and CLK is stopped high in a read, so RDE, WLEN
+    and the dummy wordline stay up. VREP is read through the tester's meter
+    at the end of each code's slot, once settled.
     """
-    cycles = [Cycle("standby"), Cycle("read", 0)]
-    start = rise(1) + SETTLE
-    stop = start + 8 * TRIM_SLOT
-    probes = ["v(xmacro.xrep.dwl)"] + ([probe] if probe else [])
-    time, vectors = run(session, "trim_macro", cycles, 0, preload=preload, probes=probes,
-                        temp=TRIM_TEMP, vdd=TRIM_VDD, trim_steps=(1, TRIM_SLOT, start), stop=stop,
-                        vrep_start=production_trim.TARGET)
-    readings = {code: value_at(time, vectors["v(xmacro.xrep.dwl)"], start + (code + 1) * TRIM_SLOT - 1e-9)
-                for code in range(8)}
-    text = "".join(f"{code} {level:.6f}\n" for code, level in readings.items())
+    points = held_read(session, "trim_macro", preload=preload, temp=TRIM_TEMP, vdd=TRIM_VDD)
+    text = "".join(f"{code} {point['v(vrep)']:.6f}\n" for code, point in points.items())
     (Path(session.folder) / "trim_readings.txt").write_text(text)
     try:
         code, _ = production_trim.pick(production_trim.parse(text))
     except production_trim.TrimError as error:
         raise SimulationError(f"production trim failed: {error}") from error
-    return code, vectors
+    return code, points

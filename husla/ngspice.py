@@ -23,6 +23,18 @@ def _env(name):
     return value
 
 
+# ngspice only warns about an .ic or .nodeset on a missing node and then
+# starts that node undecided, so the warning voids the run.
+FAILURES = ("Error", "error:", "Timestep too small", "doAnalyses: ", "simulation(s) aborted",
+            "IC on non-existent node", "Nodeset on non-existent node")
+
+
+def check_log(text, log="the log"):
+    for pattern in FAILURES:
+        if pattern in text:
+            raise SimulationError(f"ngspice reported '{pattern}' in {log}")
+
+
 class Session:
     """One signoff run folder: its header, its netlist and its corner."""
 
@@ -83,9 +95,7 @@ class Session:
         text = process.stdout + process.stderr
         if process.returncode != 0:
             raise SimulationError(f"ngspice exited {process.returncode} on {deck}")
-        for pattern in ("Error", "error:", "Timestep too small", "doAnalyses: ", "simulation(s) aborted"):
-            if pattern in text:
-                raise SimulationError(f"ngspice reported '{pattern}' in {log}")
+        check_log(text, log)
         results = {}
         for line in text.splitlines():
             match = RESULT.match(line.strip())

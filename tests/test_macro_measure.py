@@ -122,6 +122,10 @@ def test_checkerboard_alternates_by_word():
 
 
 # replica against the selected wordline at SAE
+NAMES = {f"wl{row}": f"v(xmacro.xcore.wl{row})" for row in range(16)}
+NAMES["xrep.dwl"] = "v(xmacro.xcore.xrep.dwl)"
+
+
 def replica_waves(gaps):
     cycles = [Cycle("standby")] + [Cycle("read", index) for index in range(len(gaps))]
     time = np.arange(0, macro.rise(len(cycles)), STEP)
@@ -134,23 +138,179 @@ def replica_waves(gaps):
         dummy[(time >= edge) & (time < edge + macro.CYCLE / 2)] = 0.78 + gap
         wordline = np.zeros_like(time)
         wordline[(time >= edge) & (time < edge + macro.CYCLE / 2)] = 0.78
-        vectors[f"v(xmacro.wl{index - 1})"] = wordline
+        vectors[NAMES[f"wl{index - 1}"]] = wordline
     vectors["v(xmacro.sae)"] = sae
-    vectors["v(xmacro.xrep.dwl)"] = dummy
+    vectors[NAMES["xrep.dwl"]] = dummy
     return time, vectors, cycles
 
 
 @pytest.mark.parametrize("gaps", [(0.005, -0.012), (-0.012, 0.005)])
 def test_replica_error_is_the_largest_gap_in_either_order(gaps):
     time, vectors, cycles = replica_waves(gaps)
-    assert march.replica_error(time, vectors, cycles, VDD) == pytest.approx(0.012, abs=1e-6)
+    assert march.replica_error(time, vectors, cycles, NAMES, VDD) == pytest.approx(0.012, abs=1e-6)
 
 
 def test_replica_error_without_sae_fails():
     time, vectors, cycles = replica_waves((0.005,))
     vectors["v(xmacro.sae)"] = np.zeros_like(time)
     with pytest.raises(SimulationError, match="SAE never rose"):
-        march.replica_error(time, vectors, cycles, VDD)
+        march.replica_error(time, vectors, cycles, NAMES, VDD)
+
+
+# bitline split at SAE
+def split_waves(splits):
+    """Two reads. SPLITS[i] maps a column to its split in read i; others split 0.3 V."""
+    time, vectors, cycles = replica_waves((0.0, 0.0))
+    for bit in range(16):
+        high = np.full_like(time, VDD)
+        low = np.full_like(time, VDD)
+        for index, split in enumerate(splits, start=1):
+            edge = macro.rise(index)
+            window = (time >= edge + 1e-9) & (time < edge + macro.CYCLE / 2)
+            low[window] = VDD - split.get(bit, 0.3)
+        vectors[f"v(xmacro.bl{bit})"], vectors[f"v(xmacro.blb{bit})"] = (high, low) if bit % 2 else (low, high)
+    return time, vectors, cycles
+
+
+@pytest.mark.parametrize("splits", [({3: 0.080}, {7: 0.060}), ({7: 0.060}, {3: 0.080})])
+def test_split_is_the_smallest_over_every_bit_read_in_either_order(splits):
+    time, vectors, cycles = split_waves(splits)
+    assert march.smallest_split(time, vectors, cycles, VDD) == pytest.approx(0.060, abs=1e-6)
+
+
+def test_split_is_taken_at_sae_not_after():
+    time, vectors, cycles = split_waves(({}, {}))
+    late = time >= macro.rise(1) + 3.5e-9
+    vectors["v(xmacro.blb0)"] = np.where(late, 0.0, vectors["v(xmacro.blb0)"])
+    assert march.smallest_split(time, vectors, cycles, VDD) == pytest.approx(0.3, abs=1e-6)
+
+
+def test_split_without_a_read_fails():
+    time, vectors, _ = split_waves(({}, {}))
+    with pytest.raises(SimulationError, match="no read"):
+        march.smallest_split(time, vectors, [Cycle("standby"), Cycle("write", 0, 0)], VDD)
+
+
+# wordline excursion above its settled level
+def overshoot_waves(bumps):
+    cycles = [Cycle("standby")] + [Cycle("read", index) for index in range(len(bumps))]
+    time = np.arange(0, macro.rise(len(cycles)), STEP)
+    vectors = {}
+    for index, bump in enumerate(bumps, start=1):
+        edge = macro.rise(index)
+        fall = edge + macro.CYCLE / 2
+        wordline = np.interp(time, [edge, edge + 1e-9, fall, fall + 0.2e-9, fall + 0.4e-9, fall + 0.6e-9],
+                             [0.0, 0.78, 0.78, 0.78 + bump, 0.78 + bump, 0.0], left=0.0, right=0.0)
+        vectors[NAMES[f"wl{index - 1}"]] = wordline
+    return time, vectors, cycles
+
+
+@pytest.mark.parametrize("bumps", [(0.170, 0.020), (0.020, 0.170)])
+def test_overshoot_is_the_largest_in_either_order(bumps):
+    time, vectors, cycles = overshoot_waves(bumps)
+    assert march.wordline_overshoot(time, vectors, cycles, NAMES, VDD) == pytest.approx(0.170, abs=1e-3)
+
+
+def test_overshoot_of_a_clean_wordline_is_zero():
+    time, vectors, cycles = overshoot_waves((0.0,))
+    assert march.wordline_overshoot(time, vectors, cycles, NAMES, VDD) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_overshoot_of_a_wordline_that_never_rose_fails():
+    time, vectors, cycles = overshoot_waves((0.0,))
+    vectors[NAMES["wl0"]] = np.zeros_like(time)
+    with pytest.raises(SimulationError, match="not up"):
+        march.wordline_overshoot(time, vectors, cycles, NAMES, VDD)
+
+
+# wordline off to precharge on
+def precharge_waves(lags, ops=("read", "write")):
+    """The wordline crosses 0.1 V 0.3 ns after CLK falls, PRE_N half a supply LAG later."""
+    cycles = [Cycle("standby")] + [Cycle(op, index) for index, op in zip(range(len(lags)), ops)]
+    time = np.arange(0, macro.rise(len(cycles)), STEP)
+    precharge = np.full_like(time, VDD)
+    vectors = {}
+    for index, lag in enumerate(lags, start=1):
+        edge = macro.rise(index)
+        off = edge + macro.CYCLE / 2 + 0.3e-9
+        vectors[NAMES[f"wl{index - 1}"]] = np.interp(time, [edge, edge + 1e-9, off - 0.1e-9, off + 0.1e-9],
+                                                     [0.0, 0.78, 0.78, 0.0], left=0.0, right=0.0)
+        precharge[(time >= edge) & (time < edge + macro.CYCLE / 2)] = VDD
+        drop = off + lag
+        precharge = np.where((time >= drop - 0.05e-9) & (time < edge + macro.CYCLE),
+                             np.interp(time, [drop - 0.05e-9, drop + 0.05e-9], [VDD, 0.0]), precharge)
+    vectors["v(xmacro.pre_n)"] = precharge
+    return time, vectors, cycles
+
+
+@pytest.mark.parametrize("lags", [(0.4e-9, 0.15e-9), (0.15e-9, 0.4e-9)])
+def test_precharge_gap_is_the_smallest_in_either_order(lags):
+    time, vectors, cycles = precharge_waves(lags)
+    gap = march.precharge_gap(time, vectors, cycles, NAMES, VDD)
+    below = 0.1e-9 - 0.2e-9 * 0.1 / 0.78    # wordline at 0.1 V, after the falling edge's midpoint
+    assert gap == pytest.approx(0.15e-9 - below, abs=0.01e-9)
+
+
+def test_precharge_before_the_wordline_is_off_gives_a_negative_gap():
+    time, vectors, cycles = precharge_waves((-0.2e-9,))
+    assert march.precharge_gap(time, vectors, cycles, NAMES, VDD) < -0.1e-9
+
+
+def test_precharge_gap_without_a_falling_pre_n_fails():
+    time, vectors, cycles = precharge_waves((0.2e-9,))
+    vectors["v(xmacro.pre_n)"] = np.full_like(time, VDD)
+    with pytest.raises(SimulationError, match="did not fall"):
+        march.precharge_gap(time, vectors, cycles, NAMES, VDD)
+
+
+# held read and core trim slots
+def test_slot_levels_read_each_code_at_the_end_of_its_slot():
+    time = np.linspace(0, 8e-6, 8001)
+    staircase = 0.70 + 0.02 * np.floor(time / 1e-6)
+    levels = macro.slot_levels(time, {"v(vrep)": staircase}, range(7), 1e-6)
+    assert [round(levels[code]["v(vrep)"], 4) for code in range(3)] == [0.72, 0.74, 0.76]
+
+
+def test_slot_levels_follow_the_start_offset():
+    time = np.linspace(0, 3e-6, 3001)
+    ramp = time * 1e6
+    levels = macro.slot_levels(time, {"x": ramp}, [5, 2], 1e-6, start=0.5e-6)
+    assert levels[5]["x"] == pytest.approx(1.5) and levels[2]["x"] == pytest.approx(2.5)
+
+
+def test_slot_levels_of_a_run_that_stopped_early_fail():
+    time = np.linspace(0, 3e-6, 301)
+    with pytest.raises(SimulationError, match="stopped before"):
+        macro.slot_levels(time, {"x": time}, range(8), 1e-6)
+
+
+# core nets, schematic or extracted
+HIERARCHICAL = """.subckt husla_core BL0 VDD VSS
+XDRV0 RS_N0 RD WR WL0 VCL VDD VSS husla_wl_driver
+XARRAY BL0 BLB0
++ WL0 VDD VSS husla_array
+.ends husla_core
+"""
+FLAT = """.subckt husla_core BL0 VDD VSS
+X0 VSS xarray_xr10c1_qb xarray_xr10c1_q VSS sg13_lv_nmos w=0.6u l=0.13u
+.ends
+"""
+
+
+def test_core_is_flat_only_when_extracted():
+    assert not macro.core_is_flat(HIERARCHICAL)
+    assert macro.core_is_flat(FLAT)
+
+
+def test_core_net_names():
+    assert macro.core_net("xarray.xr0c3.q", False) == "xmacro.xcore.xarray.xr0c3.q"
+    assert macro.core_net("xarray.xr0c3.q", True) == "xmacro.xcore.xarray_xr0c3_q"
+    assert macro.core_net("wl5", True, prefix="xcore") == "xcore.wl5"
+
+
+def test_netlist_without_a_core_fails():
+    with pytest.raises(SimulationError, match="husla_core"):
+        macro.core_is_flat(".subckt other A B\n.ends\n")
 
 
 # supply current
