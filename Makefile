@@ -12,7 +12,7 @@ GDS     := build/layout/husla_core.gds
 
 BENCHES := march_full march_inverse march_rows power standby trim snm write_margin sense_offset
 
-.PHONY: all netlists layout test main signoff plots core_trim $(BENCHES)
+.PHONY: all netlists layout test main signoff plots core_trim crossings trim-mismatch standby-mismatch $(BENCHES)
 
 all: test
 
@@ -59,6 +59,32 @@ core_trim: $(VENV)/ready layout
 signoff: $(VENV)/ready netlists layout
 	$(RUN) signoff run $(CORE)
 	$(RUN) signoff run $(CONFIG)
+
+# crossings of the ranges, each block's shortest bench once, outside CI
+CROSS_BENCHES := snm write_margin sense_offset trim march_rows
+CROSS_CONFIG  := records/husla_records.toml
+CROSS_SIM     := $(RUN) signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --samples 1 -j 4
+
+crossings: $(VENV)/ready netlists layout
+	mkdir -p build/crossings
+	-$(CROSS_SIM) --corner ss_cold --out build/crossings/ss_cold > build/crossings/ss_cold.log 2>&1
+	-$(CROSS_SIM) --corner ff_hot --at vdd=1.08 --out build/crossings/ff_low > build/crossings/ff_low.log 2>&1
+	-$(CROSS_SIM) --corner sf_cold --at vdd=1.32 --at temp=125 --out build/crossings/sf_high > build/crossings/sf_high.log 2>&1
+	-$(CROSS_SIM) --corner fs_hot --at vdd=1.08 --at temp=-40 --out build/crossings/fs_low > build/crossings/fs_low.log 2>&1
+	-$(CROSS_SIM) --corner ss_passives_best --out build/crossings/ss_passives_best > build/crossings/ss_passives_best.log 2>&1
+	-$(CROSS_SIM) --corner ff_passives_worst --out build/crossings/ff_passives_worst > build/crossings/ff_passives_worst.log 2>&1
+	$(PYTHON) records/crossings_table.py build/crossings
+
+# recorded mismatch runs, outside CI
+RECORDS := $(RUN) signoff sim records/husla_records.toml
+
+trim-mismatch: $(VENV)/ready netlists layout
+	$(RECORDS) trim --corner tt --samples 30 -j 4 --out build/trim_mismatch
+	$(PYTHON) records/mismatch_summary.py build/trim_mismatch/spec/values.csv trim_error_mismatch replica_dc_mismatch
+
+standby-mismatch: $(VENV)/ready netlists layout
+	$(RECORDS) standby --corner ff_hot --samples 10 -j 4 --out build/standby_mismatch
+	$(PYTHON) records/mismatch_summary.py build/standby_mismatch/spec/values.csv standby_mismatch
 
 # datasheet plot from the last whole sign-off
 plots: $(VENV)/ready layout

@@ -17,7 +17,7 @@ FIRST    = 20e-9    # the first code's slot starts
 CODES    = range(8)
 
 
-def deck(vdd, flat, slot):
+def deck(vdd, nets, slot):
     """The core's pins driven as the periphery drives them in a read held open.
 
     Every pin is driven through PIN_R with EDGE ramps. The bitlines stand at
@@ -47,18 +47,15 @@ def deck(vdd, flat, slot):
     lines += [f"CVREP vrep 0 {macro.VREP_PIN_CAP}", f"RMETER vrep 0 {macro.METER_OHM}",
               f"IMETER vrep 0 {macro.METER_LEAK}"]
 
-    # standby start: cells decided, VCL and the replica node near VDD
-    vcl, vclr = (macro.core_net(name, flat, prefix="xcore") for name in ("vcl", "xrep.vclr"))
+    # standby start, VCL and the replica node near VDD
+    # The cells are not set: the figures are DC levels of the wordline and
+    # the replica, which no cell state moves, and the driven bitlines decide
+    # row 0 within the first nanosecond.
+    vcl, vclr = (macro.core_net(name, nets, prefix="xcore") for name in ("vcl", "xrep.vclr"))
     lines.append(f".nodeset v({vcl})={vdd - 0.05:.4g} v({vclr})={vdd - 0.05:.4g} v(iref)=0.6")
-    state = [("vrep", production_trim.TARGET)]
-    for row, word in macro.power_up().items():
-        for bit in range(COLUMNS):
-            level = vdd if (word >> bit) & 1 else 0.0
-            state.append((macro.core_net(f"xarray.xr{row}c{bit}.q", flat, prefix="xcore"), level))
-            state.append((macro.core_net(f"xarray.xr{row}c{bit}.qb", flat, prefix="xcore"), vdd - level))
-    lines.append(".ic " + macro._settings(state))
+    lines.append(f".ic v(vrep)={production_trim.TARGET}")
 
-    wordline = f"v({macro.core_net('wl0', flat, prefix='xcore')})"
+    wordline = f"v({macro.core_net('wl0', nets, prefix='xcore')})"
     saved = ["v(vrep)", wordline]
     lines += [".control", "set wr_singlescale", "save " + " ".join(saved),
               f"tran 0.5n {stop:.4g} 0 {macro.HELD_MAX_STEP:.3g}",
@@ -69,9 +66,9 @@ def deck(vdd, flat, slot):
 
 def main():
     session = Session()
-    flat = macro.core_is_flat(session.netlist.read_text())
+    nets = macro.CoreNets(session.netlist.read_text())
     slot = macro.HELD_SLOT
-    text, saved = deck(session.vdd, flat, slot)
+    text, saved = deck(session.vdd, nets, slot)
     results = session.run("core_trim", text)
     if results.get("done") != 1:
         raise SimulationError("core_trim did not finish")

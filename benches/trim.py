@@ -11,11 +11,14 @@ from husla.ngspice import Session, SimulationError, figure
 
 def main():
     session = Session()
-    code, _ = macro.trim(session)
+    wordline_name = f"v({macro.core_net('wl0', macro.flat_core(session))})"
+    code, points = macro.trim(session, probes=[wordline_name])
 
     # the same read held open, now at the corner and on the chosen code
-    wordline_name = f"v({macro.core_net('wl0', macro.flat_core(session))})"
-    point = macro.held_read(session, "trim_level", codes=[code], probes=[wordline_name])[code]
+    if (session.temp, session.vdd) == (macro.TRIM_TEMP, macro.TRIM_VDD):
+        point = points[code]
+    else:
+        point = macro.held_read(session, "trim_level", codes=[code], probes=[wordline_name])[code]
     wordline = point[wordline_name]
 
     figure("code", code)

@@ -7,8 +7,9 @@ Husla design review
 The plan was reviewed against the specification before design work. The
 table below keeps each finding with its failing case, its severity, the
 fix and the run or test that covers it. Findings R9 and R10 came from a
-second reading of the plan. Figures are from schematic runs at tt unless
-the row says otherwise.
+second reading of the plan, and R11 to R18 from a review of the first cut
+of the whole macro. Figures are from schematic runs at tt unless the row
+says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -90,11 +91,13 @@ the row says otherwise.
        with an estimated bitline. A drawn bitline heavier than the estimate
        shrinks the split at SAE, and the schematic would still pass.
      - serious
-     - march_rows and the model will include the extracted husla_core.
-       Until the core is drawn, model_access stays a pending row, and
-       checkerboard_rows and access_time, which pass on the schematic,
-       stay open on the pending list under extracted_rows.
-     - not covered yet, listed as pending
+     - The core (array, drivers, clamp and replica) is drawn in Magic and
+       every macro bench lists husla_core with its layout, so it runs on
+       the extraction. Each bitline carries 20 fF of extracted wiring
+       against the 6.4 fF estimated before.
+     - march_rows, march_full, march_inverse, power and standby simulate
+       the extracted husla_core at their corners, and core_trim runs
+       production trim on the extracted core alone
    * - R10
      - VREP had no defined load or measuring state. With 2 pF on the
        replica clamp node the replica no longer droops with the WL, and a

@@ -132,3 +132,86 @@ had been given a state (failure 6), and a transient run has no noise to tip
 a balanced latch. The latches stayed balanced until after the first clock
 edge. Every macro deck now starts Q low and QB high in every output latch
 as well.
+
+12 Core cells placed off their origin
+-------------------------------------
+
+The first drawn core placed every cell by its bounding-box corner, so each
+cell was shifted by its well and tie overhang. The extraction then hung
+until its time-out of 3 minutes. The layout script now places every cell
+at its own origin (``getcell ... child 0 0``).
+
+13 Top-cell labels moved off their metal
+----------------------------------------
+
+Labels put in the top cell over metal that only the subcells held were
+moved off the metal by Magic, so the ports were lost. A small patch of the
+label's layer is now painted under every label in the top cell.
+
+14 Wordline poly end, rail endcaps and a Metal1 notch
+-----------------------------------------------------
+
+The first array failed DRC in three places. The wordline poly ended
+0.11 um past the last access device (Gat.c asks 0.18 um), Via1 at the rail
+ends of the top row lacked its Metal2 endcap (M2.c1), and a 0.11 um Metal1
+notch was left between a via pad and its strap. The wordline gets a poly
+stub at the array's right end, the rails run 0.15 um past the cell edges,
+and the pad was widened to merge with the strap.
+
+15 Bitline coupling to the next column
+--------------------------------------
+
+In the first array 9.2 fF of a bitline's 15 fF coupled to the next
+column's opposite bitline, which would have turned a neighbour's full
+swing into a read disturbance. Metal2 VSS shields at every cell edge cut
+it to 0.92 fF. A bitline now carries 20.0 to 20.8 fF of extracted wiring,
+14.7 fF of it to the shields, against the 6.4 fF estimated before.
+
+16 Stale Magic cell merged into the bitcell
+-------------------------------------------
+
+A leftover ``husla_bitcell.mag`` in the working folder was merged into the
+cell when it was loaded, and Magic reported Metal2 spacing errors that the
+script had not drawn. Every cell is now created in memory before it is
+loaded, so no file on disk adds to it.
+
+17 Clamp PMOS read as vertical PNP devices
+------------------------------------------
+
+The first LVS of the wordline supply found 41 of its 107 PMOS and three
+pnpMPA devices. Magic writes nBuLay under every tapped n-well, and a well
+with nBuLay narrower than 2.28 um is read back as a PNP base. The wells
+were 2.07 um tall. Every n-well of the block is now at least 2.5 um tall.
+
+18 Latch-up spacing in the clamp rows
+-------------------------------------
+
+Each 49 um clamp row was one diffusion with taps only at its ends, and the
+kit's deck flagged LU.a four times. Each row is now two chains with an
+n-tap between them.
+
+19 Minimum metal area at the resistor
+-------------------------------------
+
+The rhigh cell's own Metal2 end pads are 0.133 um2 and the 0.3 x 0.3 um
+via pads were too small on Metal3 to Metal5 (M2.d to M4.d). The pads are
+now 0.3 x 0.5 um, with 0.5 um of Metal2 at the free resistor ends.
+
+20 Dummy wordline and VCL wiring capacitance
+--------------------------------------------
+
+In the first drawn supply block each of the 32 dummy gates had its own
+stub up to the routing channel, which gave the dummy wordline 51.5 fF of
+wiring against the 6.4 fF of a real row, and the VCL and VCLR columns ran
+side by side with 18.8 fF between them. The dummy gates now share a poly
+bar and one Metal1 rail with one stub each (17.8 fF), and the two columns
+are kept 2 um apart (5.1 fF).
+
+21 Resistor missing from the extracted core
+-------------------------------------------
+
+The first LVS of the whole core found no resistor from the dummy wordline
+to VREP. Magic writes the rhigh body without the nSD and EXTBlock layers,
+so the kit's extraction did not see a resistor. The layout build now adds
+both layers over every rhigh body, grown by 0.18 um, with a short KLayout
+script after Magic has written the GDS.

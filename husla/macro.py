@@ -63,11 +63,48 @@ def core_is_flat(netlist_text):
     return not any(line.split()[-1].lower() == "husla_array" for line in body[1:] if line.split())
 
 
+# nets labelled in the drawn core's top cell
+LABELS = {"vcl", "vclr", "dwl"} | {f"wl{row}" for row in range(WORDS)}
+
+
+class CoreNets:
+    """Names of the core's inner nets, as the bench netlist gives them.
+
+    The schematic keeps the hierarchy (xrep.vclr). The extraction is flat:
+    where its nets were matched to the schematic, x1/n is written x1_n
+    (xrep_vclr), and where they were not, only the nets labelled in the
+    core's top cell keep a name (vclr). A net found under neither name is
+    an error, because ngspice would only warn and start it undecided.
+    """
+
+    def __init__(self, netlist_text):
+        body = cells.subcircuit(netlist_text, "husla_core")
+        self.flat = core_is_flat(netlist_text)
+        self.nets = {token.lower() for line in body[1:] for token in line.split()[1:] if "=" not in token}
+
+    def __bool__(self):
+        return self.flat
+
+    def name(self, path):
+        if not self.flat:
+            return path
+        matched = path.replace(".", "_")
+        if matched.lower() in self.nets:
+            return matched
+        label = path.rsplit(".", 1)[-1]
+        if label.lower() in LABELS and label.lower() in self.nets:
+            return label
+        raise SimulationError(f"net {path} is not in the extracted core")
+
+
 def core_net(path, flat, prefix="xmacro.xcore"):
     """Probe name of a net inside the core, for example 'xarray.xr0c3.q'.
 
-    The extracted core is flat, with x1/n written as x1_n.
+    FLAT is a CoreNets of the bench netlist, or a plain flag for the
+    extraction's matched names.
     """
+    if isinstance(flat, CoreNets):
+        return f"{prefix}.{flat.name(path)}"
     return f"{prefix}." + (path.replace(".", "_") if flat else path)
 
 
@@ -82,7 +119,7 @@ def _pwl(changes, vdd):
         if level != points[-1][1]:
             points.append((time, points[-1][1]))
             points.append((time + EDGE, level))
-    return "PWL(" + " ".join(f"{time:.4g} {level * vdd:.4g}" for time, level in points) + ")"
+    return "PWL(" + " ".join(f"{time:.12g} {level * vdd:.4g}" for time, level in points) + ")"
 
 
 def _pins(cycles, clock_high_from=None):
@@ -115,8 +152,9 @@ def _bench(vdd, flat, preload, sources):
     """
     # KLU rather than Sparse 1.3 for the 1.8k-device matrix: a 40 ns trim
     # run at tt took 95 s of CPU instead of 236 s, with the dummy wordline
-    # within 0.2 mV of the Sparse run.
-    lines = [".option klu",
+    # within 0.2 mV of the Sparse run. reltol 1e-3 gave the same eight trim
+    # readings to 0.01 mV as 1e-4 in 99 s against 119 s.
+    lines = [".option klu reltol=1e-3",
              "VDD vdd 0 {vdd}", "VSS vss 0 0", "VIO vio 0 {vdd}",
              f"IREF vio iref {IREF_UA}u", f"RIREF vio iref {IREF_OHM}", f"CIREF iref 0 {IREF_CAP}"]
     for name, source in sources.items():
@@ -185,7 +223,13 @@ def deck(cycles, vdd, stop, code=0, preload=None, probes=(), held=None, vrep_sta
 # 2 pF load, a time constant of about 1 us, so each code is held 6 us and
 # read at its end, within 0.1 mV of its settled level for a 22 mV step.
 HELD_SLOT = 6e-6
+HELD_SINGLE = 50e-9
 HELD_MAX_STEP = 0.5e-6
+
+
+def held_slot(codes):
+    """One code alone starts settled, so its slot only lets the set nodes go."""
+    return HELD_SLOT if len(codes) > 1 else HELD_SINGLE
 
 
 def held_read_deck(vdd, flat, codes, preload=None, probes=()):
@@ -203,7 +247,7 @@ def held_read_deck(vdd, flat, codes, preload=None, probes=()):
     sources.update({f"a{bit}": low for bit in range(4)})
     sources.update({f"d{bit}": low for bit in range(BITS)})
     for bit in range(3):
-        steps = [(index * HELD_SLOT, (code >> bit) & 1) for index, code in enumerate(codes)]
+        steps = [(index * held_slot(codes), (code >> bit) & 1) for index, code in enumerate(codes)]
         sources[f"trim{bit}"] = _pwl(steps, vdd)
     lines, state = _bench(vdd, flat, preload, sources)
 
@@ -217,9 +261,9 @@ def held_read_deck(vdd, flat, codes, preload=None, probes=()):
     lines.append(".ic " + _settings(state))
 
     saved = ["v(vrep)", "v(xmacro.rde)", "v(xmacro.wlen)"] + list(probes)
-    stop = len(codes) * HELD_SLOT
+    stop = len(codes) * held_slot(codes)
     lines += [".control", "set wr_singlescale", "save " + " ".join(saved),
-              f"tran 0.5n {stop:.4g} 0 {HELD_MAX_STEP:.3g}",
+              f"tran 0.5n {stop:.4g} 0 {min(HELD_MAX_STEP, stop / 10):.3g}",
               "wrdata held_read.txt " + " ".join(saved),
               'echo "@@ done = 1"', ".endc"]
     return "\n".join(lines), saved
@@ -279,7 +323,7 @@ def score_reads(time, vectors, cycles, expected, vdd):
 
 
 def flat_core(session):
-    return core_is_flat(session.netlist.read_text())
+    return CoreNets(session.netlist.read_text())
 
 
 def run(session, name, cycles, code, preload=None, probes=(), temp=None, vdd=None,
@@ -322,21 +366,22 @@ def held_read(session, name, codes=range(8), preload=None, probes=(), temp=None,
     if data.shape[1] != len(saved) + 1:
         raise SimulationError(f"held read table has {data.shape[1]} columns, expected {len(saved) + 1}")
     columns = {signal: data[:, index + 1] for index, signal in enumerate(saved)}
-    points = slot_levels(data[:, 0], columns, codes, HELD_SLOT)
+    points = slot_levels(data[:, 0], columns, codes, held_slot(codes))
     for code, point in points.items():
         if min(point["v(xmacro.rde)"], point["v(xmacro.wlen)"]) < 0.9 * supply:
             raise SimulationError(f"{name} lost its read state at code {code} (RDE or WLEN low)")
     return points
 
 
-def trim(session, preload=None):
+def trim(session, preload=None, probes=()):
     """Production trim on the whole macro at 27 C and 1.2 V.
 
     CS is high and WE low and CLK is stopped high in a read, so RDE, WLEN
     and the dummy wordline stay up. VREP is read through the tester's meter
     at the end of each code's slot, once settled.
     """
-    points = held_read(session, "trim_macro", preload=preload, temp=TRIM_TEMP, vdd=TRIM_VDD)
+    points = held_read(session, "trim_macro", preload=preload, probes=probes, temp=TRIM_TEMP,
+                       vdd=TRIM_VDD)
     text = "".join(f"{code} {point['v(vrep)']:.6f}\n" for code, point in points.items())
     (Path(session.folder) / "trim_readings.txt").write_text(text)
     try:

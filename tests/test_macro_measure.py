@@ -308,6 +308,33 @@ def test_core_net_names():
     assert macro.core_net("wl5", True, prefix="xcore") == "xcore.wl5"
 
 
+UNMATCHED = """.subckt husla_core BL0 VDD VSS
+X1 vclr net_n45_63 VSS VSS sg13_lv_nmos w=2u l=2u
+X2 wl0 vcl net_n12_3 VSS sg13_lv_pmos w=5u l=0.13u
+.ends
+"""
+
+
+def test_core_nets_take_the_matched_name_first():
+    nets = macro.CoreNets(FLAT)
+    assert macro.core_net("xarray.xr10c1.q", nets) == "xmacro.xcore.xarray_xr10c1_q"
+
+
+def test_core_nets_fall_back_to_top_cell_labels():
+    nets = macro.CoreNets(UNMATCHED)
+    assert macro.core_net("xrep.vclr", nets, prefix="xcore") == "xcore.vclr"
+    assert macro.core_net("wl0", nets) == "xmacro.xcore.wl0"
+
+
+def test_core_nets_refuse_an_unlabelled_net_that_is_missing():
+    with pytest.raises(SimulationError, match="not in the extracted core"):
+        macro.core_net("xarray.xr0c0.q", macro.CoreNets(UNMATCHED))
+
+
+def test_core_nets_keep_the_schematic_hierarchy():
+    assert macro.core_net("xrep.vclr", macro.CoreNets(HIERARCHICAL)) == "xmacro.xcore.xrep.vclr"
+
+
 def test_netlist_without_a_core_fails():
     with pytest.raises(SimulationError, match="husla_core"):
         macro.core_is_flat(".subckt other A B\n.ends\n")
@@ -354,3 +381,11 @@ def test_every_write_of_the_march_flips_its_cells(inverse):
     for cycle in cycles:
         if cycle.op == "write":
             assert cycle.data == preload[cycle.address] ^ 0xFFFF
+
+
+# pin sources
+def test_pwl_times_stay_increasing_for_late_steps():
+    text = macro._pwl([(0.0, 0), (6e-6, 1), (12.02e-6, 0)], VDD)
+    times = [float(value) for value in text[4:-1].split()[0::2]]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+    assert times[2] - times[1] == pytest.approx(macro.EDGE, rel=1e-6)

@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------------
+# crossings_table.py  table of the crossing runs' figures
+# ----------------------------------------------------------------------------
+import re
+import sys
+from pathlib import Path
+
+CASES = ["ss_cold", "ff_low", "sf_high", "fs_low", "ss_passives_best", "ff_passives_worst"]
+SHOWN = [("snm", "snm_mv"), ("write_margin", "margin_mv"), ("sense_offset", "offset_mv"),
+         ("trim", "code"), ("trim", "wl_level_v"), ("trim", "replica_dc_mv"),
+         ("march_rows", "bit_errors"), ("march_rows", "access_ns"), ("march_rows", "replica_error_mv"),
+         ("march_rows", "split_mv"), ("march_rows", "wl_overshoot_mv"), ("march_rows", "precharge_gap_ps")]
+LINE = re.compile(r"^(\w+) (\S+)[^:]*: (.*)$")
+
+
+class TableError(ValueError):
+    pass
+
+
+def figures(text):
+    """{(bench, figure): value} from the lines that signoff sim prints."""
+    found = {}
+    for line in text.splitlines():
+        match = LINE.match(line.strip())
+        if not match or "=" not in match.group(3):
+            continue
+        for item in match.group(3).split(", "):
+            name, _, value = item.partition("=")
+            try:
+                found[(match.group(1), name.strip())] = float(value.split("..")[0])
+            except ValueError:
+                continue
+    return found
+
+
+def table(folder):
+    rows = []
+    for case in CASES:
+        log = Path(folder) / f"{case}.log"
+        if not log.is_file():
+            raise TableError(f"{log} is missing")
+        found = figures(log.read_text())
+        missing = [f"{bench}.{name}" for bench, name in SHOWN if (bench, name) not in found]
+        if missing:
+            raise TableError(f"{log} has no {', '.join(missing)}")
+        rows.append([case] + [f"{found[key]:.4g}" for key in SHOWN])
+    header = ["case"] + [name for _, name in SHOWN]
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header] + rows:
+        lines.append("   * - " + row[0])
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return "\n".join(lines) + "\n"
+
+
+if __name__ == "__main__":
+    try:
+        print(table(sys.argv[1]), end="")
+    except (TableError, OSError) as error:
+        print(f"crossings_table: {error}", file=sys.stderr)
+        sys.exit(1)
