@@ -37,8 +37,10 @@ layout: $(GDS)
 $(GDS): layout/husla_core.tcl layout/resistor_layers.py
 	@test -n "$(PYTHON_EXE)" || (echo "PYTHON_EXE must name a python with the klayout module"; exit 1)
 	mkdir -p build/layout
+	rm -f $(GDS)
 	$(MAGIC) layout/husla_core.tcl > build/layout_magic.log 2>&1 || (tail -20 build/layout_magic.log; exit 1)
-	test -f $(GDS)
+	@if grep -qi "error" build/layout_magic.log || [ ! -f $(GDS) ]; then \
+		grep -i -B2 -A2 "error" build/layout_magic.log; echo "layout: Magic did not draw $(GDS)"; exit 1; fi
 	$(PYTHON_EXE) layout/resistor_layers.py $(GDS)
 
 # tests of the project's own scripts
@@ -73,13 +75,15 @@ crossings: $(VENV)/ready netlists layout
 	-$(CROSS_SIM) --corner fs_hot --at vdd=1.08 --at temp=-40 --out build/crossings/fs_low > build/crossings/fs_low.log 2>&1
 	-$(CROSS_SIM) --corner ss_passives_best --out build/crossings/ss_passives_best > build/crossings/ss_passives_best.log 2>&1
 	-$(CROSS_SIM) --corner ff_passives_worst --out build/crossings/ff_passives_worst > build/crossings/ff_passives_worst.log 2>&1
+	-$(RUN) signoff sim $(CROSS_CONFIG) trim --corner tt --samples 0 -j 4 --at vdd=1.08,1.2,1.32 --at temp=-40,27,125 \
+		--out build/crossings/wordline_sweep > build/crossings/wordline_sweep.log 2>&1
 	$(PYTHON) records/crossings_table.py build/crossings
 
 # recorded mismatch runs, outside CI
 RECORDS := $(RUN) signoff sim records/husla_records.toml
 
 trim-mismatch: $(VENV)/ready netlists layout
-	$(RECORDS) trim --corner tt --samples 30 -j 4 --out build/trim_mismatch
+	$(RECORDS) trim --corner tt --samples 30 -j 3 --out build/trim_mismatch
 	$(PYTHON) records/mismatch_summary.py build/trim_mismatch/spec/values.csv trim_error_mismatch replica_dc_mismatch
 
 standby-mismatch: $(VENV)/ready netlists layout

@@ -215,3 +215,23 @@ to VREP. Magic writes the rhigh body without the nSD and EXTBlock layers,
 so the kit's extraction did not see a resistor. The layout build now adds
 both layers over every rhigh body, grown by 0.18 um, with a short KLayout
 script after Magic has written the GDS.
+
+22 Replica wordline slower than a real row
+------------------------------------------
+
+The first march_rows runs on the extracted core missed replica_tracking:
+at ss_cold the dummy wordline stood 22 to 158 mV below the selected
+wordline when SAE fired, and 20 mV at ff_hot. Its extracted wiring was
+17.8 fF against 4.8 fF on a real row, and at ss_cold the read pull-up
+runs with only about 0.15 V of overdrive, so the heavier load slowed it
+far more than the estimate had shown. The dummy wordline's route to the
+isolation resistor was shortened (11.5 fF of wiring) and it now carries 18
+dummy gates instead of 32, which gives it a real row's load within 1 fF.
+
+23 Stale core GDS after a script error
+--------------------------------------
+
+A Tcl error in the layout script did not stop the layout build, because
+Magic exits 0 and the GDS of the previous build was still in place. The
+build now deletes the GDS first and fails when Magic's log reports an
+error or no GDS was written.

@@ -382,7 +382,9 @@ namespace eval supply {
     variable wide    {VDD 1.0 VSS 1.0 VCL 1.0 VCLR 1.0}
     variable ports   {VCL VREP TRIM0 TRIM1 TRIM2 RDE WLEN IREF VDD VSS}
     variable apart   {VCL VCLR}
+    variable held    {DWL 17.82}
     variable fingers {9 3 4 6 10 16 24 40}
+    variable dummies 18
 }
 
 # ---------------------------------------------------------------- painting
@@ -429,29 +431,33 @@ proc supply::offset {length} {
 # Chain of gates on one diffusion, nets alternating contact and gate
 # A tied chain (one net on the contacts, one on the gates) joins its contacts
 # by a Metal1 rail below and its gates by a poly bar above, and sends up one
-# stub of each, which keeps the dummy wordline light.
+# stub of each, which keeps the dummy wordline light. A joined chain carries
+# its bar on to the chain before it and sends up no gate stub.
 proc supply::chain {type width length nets x0 y0 {tied 0}} {
+    variable pitch
     set step [offset $length]
     set half [expr {$length / 2.0}]
     set pad  [expr {max($half, 0.15)}]
     set top  [expr {$y0 + $width}]
     set last [expr {$x0 + ([llength $nets] - 1) * $step}]
     rect ${type}diff [expr {$x0 - 0.15}] $y0 [expr {$last + 0.15}] $top
-    if {$tied} {
+    if {$tied ne "0"} {
         rect m1 [expr {$x0 - 0.105}] [expr {$y0 - 0.55}] [expr {$last + 0.105}] [expr {$y0 - 0.35}]
-        rect poly [expr {$x0 + $step - $pad}] [expr {$top + 0.07}] [expr {$last - $step + $pad}] [expr {$top + 0.37}]
+        set left [expr {$tied eq "joined" ? $x0 - 2 * $pitch - $step : $x0 + $step - $pad}]
+        rect poly $left [expr {$top + 0.07}] [expr {$last - $step + $pad}] [expr {$top + 0.37}]
+        variable bar [list [expr {$last - $step}] $top]
     }
     set stubs {}
     set index 0
     foreach net $nets {
         set x [expr {$x0 + $index * $step}]
-        set first [expr {$index < 2 || !$tied}]
+        set first [expr {$index == 0 || ($index == 1 && $tied ne "joined") || $tied eq "0"}]
         if {$index % 2 == 0} {
             rect ${type}dc [expr {$x - 0.08}] [expr {$y0 + 0.07}] [expr {$x + 0.08}] [expr {$top - 0.07}]
             if {$first} {
                 lappend stubs [list $x $net [expr {$y0 + 0.02}]]
             }
-            if {$tied} {
+            if {$tied ne "0"} {
                 rect m1 [expr {$x - 0.105}] [expr {$y0 - 0.55}] [expr {$x + 0.105}] [expr {$top - 0.02}]
             }
         } else {
@@ -477,7 +483,8 @@ proc supply::tap {type net x y0} {
 
 # ---------------------------------------------------------------- rows
 
-# Row of chains {w l nets}, taps {tap net} and n-well breaks {well}
+# Row of chains {w l nets}, taps {tap net}, n-well breaks {well} and room
+# for a lying resistor piece up to x {lying x}
 proc supply::row {type items y0} {
     variable pitch
     set x [expr {2 * $pitch}]
@@ -496,9 +503,14 @@ proc supply::row {type items y0} {
                 set wellx $x
                 continue
             }
+            lying {
+                variable room [list $x [lindex $item 1]]
+                set x [lindex $item 1]
+                continue
+            }
             default {
                 lassign $item width length nets tied
-                lassign [chain $type $width $length $nets $x $y0 [expr {$tied ne ""}]] more right
+                lassign [chain $type $width $length $nets $x $y0 [expr {$tied eq "" ? 0 : $tied}]] more right
                 set top [expr {max($top, $y0 + $width + 0.37)}]
                 set right [expr {$right - [offset $length]}]
             }
@@ -562,12 +574,15 @@ proc supply::channel {stubs columns y0} {
 
 # Metal3 columns, half a pitch off the stubs, near each net's mean
 # The two clamp outputs are kept 2 um apart, because side by side over the
-# cell height they coupled 19 fF from VCL into the replica.
+# cell height they coupled 19 fF from VCL into the replica. The dummy
+# wordline column is held where the full row of dummy gates put it, so the
+# port columns beside it keep their places.
 proc supply::columns {netrows width} {
     variable pitch
     variable wide
     variable ports
     variable apart
+    variable held
     set taken {}
     set columns [dict create]
     set sums [dict create]
@@ -578,6 +593,7 @@ proc supply::columns {netrows width} {
         dict for {row list} $rows {set xs [concat $xs $list]}
         dict set sums $net [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
     }
+    dict for {net x} $held {dict set sums $net $x}
     set limit [expr {int($width / $pitch) - 1}]
     foreach net [lsort [dict keys $sums]] {
         set half [expr {[dict exists $wide $net] ? [dict get $wide $net] / 2.0 : 0.1}]
@@ -694,10 +710,16 @@ proc supply::logic {p vcl} {
 
 # Replica select NAND, its driver copy and the dummy wordline gates. The
 # driver's read pull-up sits in its own n-well on VCLR.
+# There are fewer dummy gates than a row's 32, because the replica driver's
+# wiring is heavier than a real driver's and the two loads are matched in
+# total. The first piece of the test pin resistor lies in the spare length
+# of the row, with its dummy wordline end at the last gate. The row keeps
+# the length it had with 32 gates, so the resistor column and VREP stay put.
 proc supply::replica {} {
+    variable dummies
     set low  {VSS DWL}
     set high {VDD DWL}
-    for {set k 1} {$k < 16} {incr k} {
+    for {set k 1} {$k < $dummies / 2} {incr k} {
         lappend low VSS DWL
         lappend high VDD DWL
     }
@@ -711,8 +733,8 @@ proc supply::replica {} {
         {2.0 0.13 {DWL PUR_N PD PUW_N VSS}} \
         {tap VSS} \
         [list 0.3 0.13 $low tied] \
-        {tap VSS} \
-        [list 0.3 0.13 $high tied] \
+        [list 0.3 0.13 $high joined] \
+        {lying 45.76} \
         {tap VSS}]
     set p [list {tap VDD} \
         {0.4 0.13 {VDD WLEN RSR_N RDE VDD}} \
@@ -738,16 +760,42 @@ proc supply::device {name instance x y args} {
     select clear
 }
 
+# Place a kit device turned a quarter clockwise, its outline's lower-left at x y
+proc supply::turned {name instance x y args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$name $instance {*}$args
+    select cell $instance
+    clockwise 90
+    box values {*}[select bbox]
+    move to [snap $x]um [snap $y]um
+    select clear
+}
+
 # Test pin resistor
-# The 150 um body is split into straight pieces in series, which LVS merges,
-# so that it fits beside the logic rows. Both ends come out at the top.
+# The 150 um body is split into straight pieces in series, which LVS merges.
+# The first piece lies in the replica row, and the rest stand beside the
+# logic rows with both ends at the top.
 proc supply::resistor {x0 floor ceiling columnsvar reachvar} {
     upvar $columnsvar columns $reachvar reach
+    variable bar
+    variable room
+    lassign $room left right
+    lassign $bar gate top
+    set far [expr {$right - 0.9}]
+    set first [expr {floor(($far - $left - 1.22) / 0.04) * 0.04}]
     set count [expr {2 * int(ceil(150.0 / (2.0 * ($ceiling - $floor - 0.86))))}]
-    set length [expr {150.0 / $count}]
+    set length [expr {(150.0 - $first) / $count}]
     set bottom [expr {$ceiling - ($length + 0.86)}]
     set upper [expr {$ceiling - 0.19}]
     set lower [expr {$bottom + 0.19}]
+
+    # lying piece across the room the row left
+    # Magic's outline of the device is its poly, and pSD reaches 0.18 past it.
+    set near [expr {$far - 0.18 - ($first + 0.86)}]
+    set middle [expr {$top + 0.33}]
+    turned rhigh resistorlying $near [expr {$middle - 0.25}] w 0.5 l $first bar 0 guard 0 doports 0
+
+    # standing pieces
     for {set k 0} {$k < $count} {incr k} {
         set x [expr {$x0 + 1.8 * $k}]
         device rhigh resistor$k $x $bottom w 0.5 l $length bar 0 guard 0 doports 0
@@ -757,15 +805,22 @@ proc supply::resistor {x0 floor ceiling columnsvar reachvar} {
         }
     }
 
-    # dummy wordline end on Metal4, pin end straight up on Metal3
+    # dummy wordline end on Metal1 from the last dummy gate
+    set pad [expr {$near + 0.19}]
+    rect pc [expr {$gate - 0.08}] [expr {$top + 0.14}] [expr {$gate + 0.08}] [expr {$top + 0.30}]
+    rect m1 [expr {$gate - 0.105}] [expr {$top + 0.09}] [expr {$gate + 0.105}] [expr {$top + 0.46}]
+    rect m1 [expr {$gate - 0.105}] [expr {$top + 0.20}] $pad [expr {$top + 0.46}]
+    rect m2 [expr {$pad - 0.25}] [expr {$middle - 0.185}] [expr {$pad + 0.25}] [expr {$middle + 0.185}]
+
+    # lying piece to the first standing piece on Metal3, pin end straight up
+    set turn [expr {$far - 0.37}]
     set start [expr {$x0 + 0.25}]
-    set column [lindex [dict get $columns DWL] 0]
+    rect m2 [expr {$turn - 0.25}] [expr {$middle - 0.185}] [expr {$turn + 0.25}] [expr {$middle + 0.185}]
+    via2 $turn $middle
+    rect m3 [expr {$turn - 0.1}] $middle [expr {$turn + 0.1}] [expr {$upper + 0.1}]
+    rect m3 [expr {$turn - 0.1}] [expr {$upper - 0.1}] $start [expr {$upper + 0.1}]
     rect m2 [expr {$start - 0.25}] [expr {$upper - 0.185}] [expr {$start + 0.25}] [expr {$upper + 0.185}]
     via2 $start $upper
-    via3 $start $upper
-    via3 $column $upper
-    rect m4 $column [expr {$upper - 0.15}] $start [expr {$upper + 0.15}]
-    dict lappend reach DWL $upper
     set end [expr {$x0 + 1.8 * ($count - 1) + 0.25}]
     rect m2 [expr {$end - 0.25}] [expr {$upper - 0.185}] [expr {$end + 0.25}] [expr {$upper + 0.185}]
     via2 $end $upper

@@ -11,6 +11,7 @@ SHOWN = [("snm", "snm_mv"), ("write_margin", "margin_mv"), ("sense_offset", "off
          ("march_rows", "bit_errors"), ("march_rows", "access_ns"), ("march_rows", "replica_error_mv"),
          ("march_rows", "split_mv"), ("march_rows", "wl_overshoot_mv"), ("march_rows", "precharge_gap_ps")]
 LINE = re.compile(r"^(\w+) (\S+)[^:]*: (.*)$")
+LEVEL = re.compile(r"^trim tt temp=(\S+) vdd=(\S+): .*wl_level_v=([-\d.eE+]+)")
 
 
 class TableError(ValueError):
@@ -52,9 +53,30 @@ def table(folder):
     return "\n".join(lines) + "\n"
 
 
+def sweep(text):
+    """Trimmed wordline level at tt by temperature and supply, as an RST table."""
+    levels = {}
+    for line in text.splitlines():
+        match = LEVEL.match(line.strip())
+        if match:
+            levels[(float(match.group(1)), float(match.group(2)))] = float(match.group(3))
+    temps = sorted({temp for temp, _ in levels})
+    supplies = sorted({vdd for _, vdd in levels})
+    if len(temps) < 2 or len(supplies) < 2 or len(levels) != len(temps) * len(supplies):
+        raise TableError(f"the sweep has {len(levels)} levels, not a full grid")
+    lines = [".. list-table::", "   :header-rows: 1", "", "   * - temperature"]
+    lines += [f"     - {vdd:g} V" for vdd in supplies]
+    for temp in temps:
+        lines.append(f"   * - {temp:g} C")
+        lines += [f"     - {levels[(temp, vdd)]:.3f} V" for vdd in supplies]
+    return "\n".join(lines) + "\n"
+
+
 if __name__ == "__main__":
     try:
         print(table(sys.argv[1]), end="")
+        print()
+        print(sweep((Path(sys.argv[1]) / "wordline_sweep.log").read_text()), end="")
     except (TableError, OSError) as error:
         print(f"crossings_table: {error}", file=sys.stderr)
         sys.exit(1)

@@ -48,6 +48,21 @@ def test_missing_figure_fails(tmp_path):
         crossings_table.table(tmp_path)
 
 
+# trimmed wordline against supply and temperature
+def test_sweep_is_a_grid_by_temperature_and_supply():
+    text = "\n".join(f"trim tt temp={temp} vdd={vdd}: code=4, wl_level_v={0.5 + vdd / 10 + temp / 1000:.4f}"
+                     for temp in (-40, 27, 125) for vdd in (1.08, 1.2, 1.32))
+    table = crossings_table.sweep(text)
+    assert "   * - -40 C" in table and "     - 1.32 V" in table
+    assert "   * - 27 C\n     - 0.635 V\n     - 0.647 V\n     - 0.659 V" in table
+
+
+def test_sweep_with_a_hole_fails():
+    text = "trim tt temp=27 vdd=1.2: wl_level_v=0.78\ntrim tt temp=125 vdd=1.32: wl_level_v=0.9"
+    with pytest.raises(crossings_table.TableError, match="grid"):
+        crossings_table.sweep(text)
+
+
 # mismatch summary
 import mismatch_summary  # noqa: E402
 
