@@ -2,6 +2,7 @@
 # ----------------------------------------------------------------------------
 # supply.py  macro supply current, active and in standby
 # ----------------------------------------------------------------------------
+import re
 import sys
 
 import numpy as np
@@ -10,9 +11,10 @@ from husla import macro
 from husla.macro import Cycle
 from husla.ngspice import Session, SimulationError, figure
 
-ACTIVE_PAIRS    = 5
+ACTIVE_WORDS    = 5
 STANDBY_CYCLES  = 6
 STANDBY_AVERAGE = 3
+STOPPED_AFTER   = 2
 
 
 def mean_current(time, current, start, stop):
@@ -22,11 +24,20 @@ def mean_current(time, current, start, stop):
     return -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
 
 
-def active(session):
+def active_cycles():
+    """Write then read words 0 to 4 on the checkerboard.
+
+    Neighbouring words hold opposite data, so D, Q and A0 toggle in every
+    pair, and every write flips its cells from the inverse power-up state.
+    """
     cycles = [Cycle("standby")]
-    for pair in range(ACTIVE_PAIRS):
-        word = 2 * pair + 1
+    for word in range(ACTIVE_WORDS):
         cycles += [Cycle("write", word, macro.checker(word)), Cycle("read", word)]
+    return cycles
+
+
+def active(session):
+    cycles = active_cycles()
     code, _ = macro.trim(session)
     time, vectors = macro.run(session, "power", cycles, code)
     start, stop = macro.rise(1), macro.rise(len(cycles) - 1) + macro.CYCLE - 0.5e-9
@@ -34,13 +45,55 @@ def active(session):
     figure("supply_ua", mean_current(time, vectors["i(vdd)"], start, stop) * 1e6)
 
 
+def stop_clock(text, vdd, cycles):
+    """The deck with CLK stopped low after CYCLES clock pulses.
+
+    The mode registers have no reset, so CLK must first run for a falling
+    edge to sample CS low. Stopped from power-up, the operating point may
+    leave RDE high with the bleed on.
+    """
+    points = [(0.0, 0.0)]
+    for index in range(cycles):
+        for time, level in ((macro.rise(index), vdd), (macro.rise(index) + macro.CYCLE / 2, 0.0)):
+            points += [(time, vdd - level), (time + macro.EDGE, level)]
+    clock = "PWL(" + " ".join(f"{time:.4g} {level:.4g}" for time, level in points) + ")"
+    text, count = re.subn(r"(?m)^(Vclk\s+clks\s+0\s+).*$", lambda match: match.group(1) + clock, text)
+    if count != 1:
+        raise SimulationError(f"found {count} CLK sources in the standby deck, expected 1")
+    return text
+
+
+def check_clock(time, clock, start, vdd, running):
+    """CLK must toggle from START on when RUNNING, and stand still otherwise."""
+    window = time >= start
+    if window.sum() < 3:
+        raise SimulationError("too few CLK samples after the start of the window")
+    toggled = np.ptp(clock[window]) > vdd / 2
+    if toggled != running:
+        raise SimulationError(f"CLK {'ran' if toggled else 'stood still'} in a run that asks "
+                              f"for it {'running' if running else 'stopped'}")
+
+
+def standby_run(session, name, cycles, clock_running):
+    vdd = session.vdd
+    stop = macro.rise(len(cycles) - 1) + macro.CYCLE - 0.5e-9
+    text, saved = macro.deck(cycles, vdd, stop, code=0, flat=macro.flat_core(session))
+    if not clock_running:
+        text = stop_clock(text, vdd, STOPPED_AFTER)
+    results = session.run(name, text, include=macro.INCLUDES)
+    if results.get("done") != 1:
+        raise SimulationError(f"{name} did not finish")
+    time, vectors = macro.waves(session, saved)
+    start = stop - STANDBY_AVERAGE * macro.CYCLE
+    check_clock(time, vectors["v(clk)"], start - macro.CYCLE / 2, vdd, clock_running)
+    return mean_current(time, vectors["i(vdd)"], start, stop)
+
+
 def standby(session):
     # TRIM is left at code 0: with RDE low every clamp segment is off.
     cycles = [Cycle("standby") for _ in range(STANDBY_CYCLES)]
-    time, vectors = macro.run(session, "standby", cycles, 0)
-    stop = macro.rise(len(cycles) - 1) + macro.CYCLE - 0.5e-9
-    start = stop - STANDBY_AVERAGE * macro.CYCLE
-    figure("leakage_ua", mean_current(time, vectors["i(vdd)"], start, stop) * 1e6)
+    figure("leakage_ua", standby_run(session, "standby", cycles, True) * 1e6)
+    figure("leakage_stopped_ua", standby_run(session, "standby_stopped", cycles, False) * 1e6)
 
 
 def main(mode):

@@ -11,17 +11,20 @@
 XIREAD  read_next    WE           CS           VDD VSS sg13g2_nor2b_1
 XICLK   clk_n        CLK          VDD VSS sg13g2_inv_1
 XFCS    cs_f         cs_f_n       clk_n        CS           VDD VDD VSS sg13g2_dfrbp_1
-XFREAD  read_mode    read_mode_n  clk_n        read_next    VDD VDD VSS sg13g2_dfrbp_1
+* The read-mode register is clocked only while CS, CS_F or the read mode
+* itself is high. It still takes the edge that samples CS low, so RDE falls as
+* before and the register then stops in standby. CS_F falls while clk_n is
+* high, which ends that clock pulse early but makes no rising edge.
+XOREAD  read_enable  CS           cs_f         read_mode    VDD VSS sg13g2_or3_1
+XGREAD  read_clock   clk_n        read_enable  VDD VSS sg13g2_and2_1
+XFREAD  read_mode    read_mode_n  read_clock   read_next    VDD VDD VSS sg13g2_dfrbp_1
 * CS_F and not RDE is the write mode, so no third register runs in standby
 XIWM    write_mode   read_mode    cs_f         VDD VSS sg13g2_nor2b_1
 XBRDE   RDE          read_mode    VDD VSS sg13g2_buf_2
 
 * clock gates
 XGCLK   gclk         CLK          cs_f         VDD VSS sg13g2_and2_2
-* The data registers are clocked in write cycles only, which saves their
-* clock power in reads. D_R holds the last written word in between.
 XGWCLK  wclk         CLK          write_mode   VDD VSS sg13g2_and2_1
-XBDCLK  dclk         wclk         VDD VSS sg13g2_buf_4
 
 * address registers
 XRA0    A_R0         a0_q_n       gclk         A0           VDD VDD VSS sg13g2_dfrbp_1
@@ -29,23 +32,157 @@ XRA1    A_R1         a1_q_n       gclk         A1           VDD VDD VSS sg13g2_d
 XRA2    A_R2         a2_q_n       gclk         A2           VDD VDD VSS sg13g2_dfrbp_1
 XRA3    A_R3         a3_q_n       gclk         A3           VDD VDD VSS sg13g2_dfrbp_1
 
-* data registers
-XRD0    D_R0         d0_q_n       dclk         D0           VDD VDD VSS sg13g2_dfrbp_1
-XRD1    D_R1         d1_q_n       dclk         D1           VDD VDD VSS sg13g2_dfrbp_1
-XRD2    D_R2         d2_q_n       dclk         D2           VDD VDD VSS sg13g2_dfrbp_1
-XRD3    D_R3         d3_q_n       dclk         D3           VDD VDD VSS sg13g2_dfrbp_1
-XRD4    D_R4         d4_q_n       dclk         D4           VDD VDD VSS sg13g2_dfrbp_1
-XRD5    D_R5         d5_q_n       dclk         D5           VDD VDD VSS sg13g2_dfrbp_1
-XRD6    D_R6         d6_q_n       dclk         D6           VDD VDD VSS sg13g2_dfrbp_1
-XRD7    D_R7         d7_q_n       dclk         D7           VDD VDD VSS sg13g2_dfrbp_1
-XRD8    D_R8         d8_q_n       dclk         D8           VDD VDD VSS sg13g2_dfrbp_1
-XRD9    D_R9         d9_q_n       dclk         D9           VDD VDD VSS sg13g2_dfrbp_1
-XRD10   D_R10        d10_q_n      dclk         D10          VDD VDD VSS sg13g2_dfrbp_1
-XRD11   D_R11        d11_q_n      dclk         D11          VDD VDD VSS sg13g2_dfrbp_1
-XRD12   D_R12        d12_q_n      dclk         D12          VDD VDD VSS sg13g2_dfrbp_1
-XRD13   D_R13        d13_q_n      dclk         D13          VDD VDD VSS sg13g2_dfrbp_1
-XRD14   D_R14        d14_q_n      dclk         D14          VDD VDD VSS sg13g2_dfrbp_1
-XRD15   D_R15        d15_q_n      dclk         D15          VDD VDD VSS sg13g2_dfrbp_1
+* write pulse
+* The data latches are open for a pulse after CLK rises in a write, so D must
+* be held for the pulse width after the edge. Three long-channel inverters set
+* that width.
+XMND1   wclk_d1      wclk         VSS          VSS  sg13_lv_nmos w=0.30u l=0.60u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPD1   wclk_d1      wclk         VDD          VDD  sg13_lv_pmos w=0.30u l=0.60u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMND2   wclk_d2      wclk_d1      VSS          VSS  sg13_lv_nmos w=0.30u l=0.60u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPD2   wclk_d2      wclk_d1      VDD          VDD  sg13_lv_pmos w=0.30u l=0.60u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMND3   wclk_d3      wclk_d2      VSS          VSS  sg13_lv_nmos w=0.30u l=0.60u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPD3   wclk_d3      wclk_d2      VDD          VDD  sg13_lv_pmos w=0.30u l=0.60u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNP1   pulse_n      wclk         pulse_s      VSS  sg13_lv_nmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMNP2   pulse_s      wclk_d3      VSS          VSS  sg13_lv_nmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMPP1   pulse_n      wclk         VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPP2   pulse_n      wclk_d3      VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* drives 16 pass gates and their wire
+XMNP3   pulse        pulse_n      VSS          VSS  sg13_lv_nmos w=1.00u l=0.13u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMPP3   pulse        pulse_n      VDD          VDD  sg13_lv_pmos w=2.00u l=0.13u as=0.680p ad=0.680p ps=4.68u pd=4.68u
+
+* data latches
+* A pass gate, an inverter with a long-channel keeper, and an output inverter
+* for D_R. They replace flip-flops whose internal clock buffers switched in
+* every write, so only the pulse and the changed bits draw current.
+XMTN0   dx0          pulse        D0           VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTP0   dx0          pulse_n      D0           VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLN0   dx0_n        dx0          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLP0   dx0_n        dx0          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* keeper, weaker than the pass gate
+XMKN0   dx0          dx0_n        VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKP0   dx0          dx0_n        VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMON0   D_R0         dx0_n        VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOP0   D_R0         dx0_n        VDD          VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTN1   dx1          pulse        D1           VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTP1   dx1          pulse_n      D1           VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLN1   dx1_n        dx1          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLP1   dx1_n        dx1          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKN1   dx1          dx1_n        VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKP1   dx1          dx1_n        VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMON1   D_R1         dx1_n        VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOP1   D_R1         dx1_n        VDD          VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTN2   dx2          pulse        D2           VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTP2   dx2          pulse_n      D2           VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLN2   dx2_n        dx2          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLP2   dx2_n        dx2          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKN2   dx2          dx2_n        VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKP2   dx2          dx2_n        VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMON2   D_R2         dx2_n        VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOP2   D_R2         dx2_n        VDD          VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTN3   dx3          pulse        D3           VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTP3   dx3          pulse_n      D3           VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLN3   dx3_n        dx3          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLP3   dx3_n        dx3          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKN3   dx3          dx3_n        VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKP3   dx3          dx3_n        VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMON3   D_R3         dx3_n        VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOP3   D_R3         dx3_n        VDD          VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTN4   dx4          pulse        D4           VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTP4   dx4          pulse_n      D4           VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLN4   dx4_n        dx4          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLP4   dx4_n        dx4          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKN4   dx4          dx4_n        VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKP4   dx4          dx4_n        VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMON4   D_R4         dx4_n        VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOP4   D_R4         dx4_n        VDD          VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTN5   dx5          pulse        D5           VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTP5   dx5          pulse_n      D5           VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLN5   dx5_n        dx5          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLP5   dx5_n        dx5          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKN5   dx5          dx5_n        VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKP5   dx5          dx5_n        VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMON5   D_R5         dx5_n        VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOP5   D_R5         dx5_n        VDD          VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTN6   dx6          pulse        D6           VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTP6   dx6          pulse_n      D6           VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLN6   dx6_n        dx6          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLP6   dx6_n        dx6          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKN6   dx6          dx6_n        VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKP6   dx6          dx6_n        VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMON6   D_R6         dx6_n        VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOP6   D_R6         dx6_n        VDD          VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTN7   dx7          pulse        D7           VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTP7   dx7          pulse_n      D7           VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLN7   dx7_n        dx7          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLP7   dx7_n        dx7          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKN7   dx7          dx7_n        VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKP7   dx7          dx7_n        VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMON7   D_R7         dx7_n        VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOP7   D_R7         dx7_n        VDD          VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTN8   dx8          pulse        D8           VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTP8   dx8          pulse_n      D8           VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLN8   dx8_n        dx8          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLP8   dx8_n        dx8          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKN8   dx8          dx8_n        VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKP8   dx8          dx8_n        VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMON8   D_R8         dx8_n        VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOP8   D_R8         dx8_n        VDD          VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTN9   dx9          pulse        D9           VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTP9   dx9          pulse_n      D9           VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLN9   dx9_n        dx9          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLP9   dx9_n        dx9          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKN9   dx9          dx9_n        VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKP9   dx9          dx9_n        VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMON9   D_R9         dx9_n        VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOP9   D_R9         dx9_n        VDD          VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTN10  dx10         pulse        D10          VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTP10  dx10         pulse_n      D10          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLN10  dx10_n       dx10         VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLP10  dx10_n       dx10         VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKN10  dx10         dx10_n       VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKP10  dx10         dx10_n       VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMON10  D_R10        dx10_n       VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOP10  D_R10        dx10_n       VDD          VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTN11  dx11         pulse        D11          VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTP11  dx11         pulse_n      D11          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLN11  dx11_n       dx11         VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLP11  dx11_n       dx11         VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKN11  dx11         dx11_n       VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKP11  dx11         dx11_n       VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMON11  D_R11        dx11_n       VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOP11  D_R11        dx11_n       VDD          VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTN12  dx12         pulse        D12          VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTP12  dx12         pulse_n      D12          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLN12  dx12_n       dx12         VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLP12  dx12_n       dx12         VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKN12  dx12         dx12_n       VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKP12  dx12         dx12_n       VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMON12  D_R12        dx12_n       VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOP12  D_R12        dx12_n       VDD          VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTN13  dx13         pulse        D13          VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTP13  dx13         pulse_n      D13          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLN13  dx13_n       dx13         VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLP13  dx13_n       dx13         VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKN13  dx13         dx13_n       VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKP13  dx13         dx13_n       VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMON13  D_R13        dx13_n       VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOP13  D_R13        dx13_n       VDD          VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTN14  dx14         pulse        D14          VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTP14  dx14         pulse_n      D14          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLN14  dx14_n       dx14         VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLP14  dx14_n       dx14         VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKN14  dx14         dx14_n       VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKP14  dx14         dx14_n       VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMON14  D_R14        dx14_n       VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOP14  D_R14        dx14_n       VDD          VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTN15  dx15         pulse        D15          VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMTP15  dx15         pulse_n      D15          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLN15  dx15_n       dx15         VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLP15  dx15_n       dx15         VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKN15  dx15         dx15_n       VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKP15  dx15         dx15_n       VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMON15  D_R15        dx15_n       VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOP15  D_R15        dx15_n       VDD          VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
 * read and write strobes
 * RD and WR gate the raw CLK rather than gclk. RDE and the write mode imply
@@ -61,62 +198,97 @@ XMNW2   gclk_late    gclk_d1      VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u
 XMPW2   gclk_late    gclk_d1      VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XGWLEN  wlen_phase   gclk         gclk_late    VDD VSS sg13g2_and2_1
 XBWLEN  WLEN         wlen_phase   VDD VSS sg13g2_buf_2
-* WRE waits for wlen_phase because dclk runs a buffer behind gclk, and the
-* write drivers must never pull a bitline for the previous word on D_R.
-XGWRE   write_phase  CLK          write_mode   wlen_phase   VDD VSS sg13g2_and3_1
+* WRE waits for wlen_phase and two more gates, by which time D_R has settled
+* behind the data latches at every corner, so the write drivers never pull a
+* bitline for the previous word.
+XMNE1   wre_d1       wlen_phase   VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPE1   wre_d1       wlen_phase   VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNE2   wre_ready    wre_d1       VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPE2   wre_ready    wre_d1       VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XGWRE   write_phase  CLK          write_mode   wre_ready    VDD VSS sg13g2_and3_1
 XBWRE   WRE          write_phase  VDD VSS sg13g2_buf_4
 
 * precharge held off until the wordline has fallen
-XMCH1N  VSS          gclk_h1      VSS          VSS  sg13_lv_nmos w=0.80u l=1.00u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMCH1P  VDD          gclk_h1      VDD          VDD  sg13_lv_pmos w=0.80u l=1.00u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMNH11  gclk_h1      gclk         h1_n1        VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNH12  h1_n1        gclk         VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPH11  gclk_h1      gclk         h1_p1        VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPH12  h1_p1        gclk         VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMCH2N  VSS          gclk_hold    VSS          VSS  sg13_lv_nmos w=0.80u l=1.00u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMCH2P  VDD          gclk_hold    VDD          VDD  sg13_lv_pmos w=0.80u l=1.00u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMNH21  gclk_hold    gclk_h1      h2_n1        VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNH22  h2_n1        gclk_h1      VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPH21  gclk_hold    gclk_h1      h2_p1        VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPH22  h2_p1        gclk_h1      VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Only the falling edge of gclk is timed. Each stage has one switching device
+* and always-on devices in series on its timed side, which halves the current,
+* so half the load gives the same delay for half the charge. The other side
+* resets through a single device within the high phase.
+* delay load
+XMCH1N  VSS           gclk_h1      VSS          VSS  sg13_lv_nmos w=0.80u l=0.50u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMCH1P  VDD           gclk_h1      VDD          VDD  sg13_lv_pmos w=0.80u l=0.50u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMPH10  gclk_h1       gclk         gclk_h1_p1   VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* always on, sets the current
+XMPH11  gclk_h1_p1    VSS          gclk_h1_p2   VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPH12  gclk_h1_p2    VSS          gclk_h1_p3   VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPH13  gclk_h1_p3    VSS          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* reset
+XMNH10  gclk_h1       gclk         VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* delay load
+XMCH2N  VSS           gclk_hold    VSS          VSS  sg13_lv_nmos w=0.80u l=0.50u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMCH2P  VDD           gclk_hold    VDD          VDD  sg13_lv_pmos w=0.80u l=0.50u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMNH20  gclk_hold     gclk_h1      gclk_hold_n1 VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* always on, sets the current
+XMNH21  gclk_hold_n1  VDD          gclk_hold_n2 VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNH22  gclk_hold_n2  VDD          gclk_hold_n3 VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNH23  gclk_hold_n3  VDD          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* reset
+XMPH20  gclk_hold     gclk_h1      VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XGPRE   precharge_off gclk         gclk_hold    VDD VSS sg13g2_or2_1
-XBPRE   PRE_N        precharge_off VDD VSS sg13g2_buf_8
+XBPRE   PRE_N        precharge_off VDD VSS sg13g2_buf_4
 
 * SAE delay chain
-* The gate area of the XMCS loads sets the delay. Stacks of minimum devices
-* are used because long channels barely slow down at ss_cold, where the cell does.
-XMCS1N  VSS          sense_d1     VSS          VSS  sg13_lv_nmos w=1.00u l=1.00u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XMCS1P  VDD          sense_d1     VDD          VDD  sg13_lv_pmos w=1.00u l=1.00u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XMNS11  sense_d1     read_phase   s1_n1        VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNS12  s1_n1        read_phase   s1_n2        VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNS13  s1_n2        read_phase   VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPS11  sense_d1     read_phase   s1_p1        VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPS12  s1_p1        read_phase   s1_p2        VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPS13  s1_p2        read_phase   VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMCS2N  VSS          sense_d2     VSS          VSS  sg13_lv_nmos w=1.00u l=1.00u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XMCS2P  VDD          sense_d2     VDD          VDD  sg13_lv_pmos w=1.00u l=1.00u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XMNS21  sense_d2     sense_d1     s2_n1        VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNS22  s2_n1        sense_d1     s2_n2        VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNS23  s2_n2        sense_d1     VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPS21  sense_d2     sense_d1     s2_p1        VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPS22  s2_p1        sense_d1     s2_p2        VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPS23  s2_p2        sense_d1     VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMCS3N  VSS          sense_d3     VSS          VSS  sg13_lv_nmos w=1.00u l=1.00u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XMCS3P  VDD          sense_d3     VDD          VDD  sg13_lv_pmos w=1.00u l=1.00u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XMNS31  sense_d3     sense_d2     s3_n1        VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNS32  s3_n1        sense_d2     s3_n2        VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNS33  s3_n2        sense_d2     VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPS31  sense_d3     sense_d2     s3_p1        VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPS32  s3_p1        sense_d2     s3_p2        VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPS33  s3_p2        sense_d2     VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMCS4N  VSS          sense_late   VSS          VSS  sg13_lv_nmos w=1.00u l=1.00u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XMCS4P  VDD          sense_late   VDD          VDD  sg13_lv_pmos w=1.00u l=1.00u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XMNS41  sense_late   sense_d3     s4_n1        VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNS42  s4_n1        sense_d3     s4_n2        VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMNS43  s4_n2        sense_d3     VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-XMPS41  sense_late   sense_d3     s4_p1        VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPS42  s4_p1        sense_d3     s4_p2        VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
-XMPS43  s4_p2        sense_d3     VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* Stacks of minimum devices set the delay, because long channels barely slow
+* down at ss_cold, where the cell does. Only the rising edge of read_phase is
+* timed, so each stage is built as in the precharge delay above, with six
+* devices in its timed stack.
+* delay load
+XMCS1N  VSS           sense_d1     VSS          VSS  sg13_lv_nmos w=1.00u l=0.63u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMCS1P  VDD           sense_d1     VDD          VDD  sg13_lv_pmos w=1.00u l=0.63u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMNS10  sense_d1      read_phase   sense_d1_n1  VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* always on, sets the current
+XMNS11  sense_d1_n1   VDD          sense_d1_n2  VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNS12  sense_d1_n2   VDD          sense_d1_n3  VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNS13  sense_d1_n3   VDD          sense_d1_n4  VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNS14  sense_d1_n4   VDD          sense_d1_n5  VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNS15  sense_d1_n5   VDD          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* reset
+XMPS10  sense_d1      read_phase   VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* delay load
+XMCS2N  VSS           sense_d2     VSS          VSS  sg13_lv_nmos w=1.00u l=0.63u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMCS2P  VDD           sense_d2     VDD          VDD  sg13_lv_pmos w=1.00u l=0.63u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMPS20  sense_d2      sense_d1     sense_d2_p1  VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* always on, sets the current
+XMPS21  sense_d2_p1   VSS          sense_d2_p2  VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPS22  sense_d2_p2   VSS          sense_d2_p3  VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPS23  sense_d2_p3   VSS          sense_d2_p4  VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPS24  sense_d2_p4   VSS          sense_d2_p5  VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPS25  sense_d2_p5   VSS          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* reset
+XMNS20  sense_d2      sense_d1     VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* delay load
+XMCS3N  VSS           sense_d3     VSS          VSS  sg13_lv_nmos w=1.00u l=0.63u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMCS3P  VDD           sense_d3     VDD          VDD  sg13_lv_pmos w=1.00u l=0.63u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMNS30  sense_d3      sense_d2     sense_d3_n1  VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* always on, sets the current
+XMNS31  sense_d3_n1   VDD          sense_d3_n2  VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNS32  sense_d3_n2   VDD          sense_d3_n3  VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNS33  sense_d3_n3   VDD          sense_d3_n4  VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNS34  sense_d3_n4   VDD          sense_d3_n5  VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMNS35  sense_d3_n5   VDD          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* reset
+XMPS30  sense_d3      sense_d2     VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* delay load
+XMCS4N  VSS           sense_late   VSS          VSS  sg13_lv_nmos w=1.00u l=0.63u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMCS4P  VDD           sense_late   VDD          VDD  sg13_lv_pmos w=1.00u l=0.63u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMPS40  sense_late    sense_d3     sense_late_p1 VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* always on, sets the current
+XMPS41  sense_late_p1 VSS          sense_late_p2 VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPS42  sense_late_p2 VSS          sense_late_p3 VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPS43  sense_late_p3 VSS          sense_late_p4 VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPS44  sense_late_p4 VSS          sense_late_p5 VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPS45  sense_late_p5 VSS          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* reset
+XMNS40  sense_late    sense_d3     VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * SAE falls with the read phase, not at the end of the chain
 XMNSA   sense_n      sense_late   sense_s      VSS  sg13_lv_nmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -129,5 +301,6 @@ XMPSD   SAE          sense_n      VDD          VDD  sg13_lv_pmos w=4.00u l=0.13u
 * clock and strobe wiring
 CCLK    CLK          VSS 5f
 CGCLK   gclk         VSS 6f
-CDCLK   dclk         VSS 10f
+CPULSE  pulse        VSS 10f
+CPULSEN pulse_n      VSS 10f
 .ends husla_control

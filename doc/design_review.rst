@@ -108,3 +108,77 @@ says otherwise.
        Every macro bench loads VREP with 2 pF.
      - trim (replica_dc_mv, the dummy WL against the selected WL with the
        pin loaded) and replica_tracking in march_rows
+   * - R11
+     - The power bench wrote and read words that all held 0xAAAA, so D, Q
+       and A0 never toggled and 128.2 uA was a best case. On words 0 to 4
+       of the checkerboard the first cut drew 141.6 uA.
+     - serious
+     - The power bench writes then reads words 0 to 4, whose neighbours
+       hold opposite data. Pulse-clocked data latches, a clock-gated
+       read-mode register, single-edge delay chains and 0.45 um precharge
+       devices bring the extracted macro from 156.2 to 138.4 uA. The row
+       is still open (failure 25).
+     - power at tt on the toggling workload (supply_current), open on the
+       pending list
+   * - R12
+     - The input pair's kickback on the floating bitlines eats part of a
+       small split, and the offset bench drove its bitlines through
+       1 kohm, so it could not show it.
+     - serious
+     - The offset bench senses a precharged, floating 16-cell column with
+       the extracted bitline capacitance, at tt, ss_cold and sf_cold.
+       march_rows prints the smallest split at SAE over every bit read,
+       held by the sense_split row at six sigmas of the 8 mV offset row.
+       At ss_cold on the extracted core the split is 18.7 mV and the
+       offset 9.3 mV at tt, so both rows are open (failures 26, 27).
+     - sense_offset (sense_offset), march_rows (sense_split), both open on
+       the pending list
+   * - R13
+     - The selected wordline floated at both ends of a read, and the read
+       pull-up's gate edge lifted it by up to 170 mV.
+     - moderate
+     - The driver's pull-down stack takes both pull-up gates, so the
+       wordline is driven low the moment RD or WR falls. The largest rise
+       above the settled level is held to 100 mV, which costs about 30 mV
+       of read SNM against 189 mV of margin at the worst corner.
+     - march_rows (wordline_overshoot)
+   * - R14
+     - PRE_N fell 0.15 to 0.17 ns after the selected wordline went below
+       0.1 V, a fixed delay with no margin for mismatch.
+     - moderate
+     - The precharge hold chain releases PRE_N well after the wordline
+       pull-down. The gap is held to 200 ps or more, about half the
+       smallest gap found at ff_hot.
+     - march_rows (precharge_gap)
+   * - R15
+     - Trim read an internal node behind the VREP isolation resistor, and
+       a 10 Mohm meter at the pin would read about 37 mV low.
+     - moderate
+     - Trim and the level benches read v(vrep) through the tester's meter
+       as section 4 of the README states it (1 Gohm, 1 nA, with 2 pF of
+       pin load).
+     - trim and core_trim (wordline_trim, wordline_range)
+   * - R16
+     - Every bench put 2 pF on IREF, which the pins table did not promise.
+     - moderate
+     - A 1 pF MIM capacitor on IREF inside the replica, and every macro
+       bench drives IREF from a 4 uA source with 10 Mohm and 0.2 pF, as
+       the pins table states.
+     - march_rows (replica_tracking, access_time), trim
+   * - R17
+     - Standby current was 9.94 uA against 10 at ff_hot with no room for
+       mismatch.
+     - moderate
+     - The clock-gated read-mode register stops in standby, and the data
+       latches replace 16 flip-flops whose clock buffers ran with CLK.
+       The standby bench also prints the leakage with CLK stopped, and
+       `make standby-mismatch` records 10 samples at ff_hot.
+     - standby at ff_hot (standby_current), the recorded mismatch run
+   * - R18
+     - The first cut's runs took about 238 CPU minutes, 114 minutes on 2
+       cores, before the extracted core was added.
+     - moderate
+     - Macro decks run at reltol 1e-3 with KLU, and the main deck's
+       figures were compared once with reltol 1e-4 (failure 24). The CI
+       time stays open on the pending list with its measured figure.
+     - CI's wall time on 8 cores, measured, and on 2 cores, estimated

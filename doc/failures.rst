@@ -235,3 +235,89 @@ A Tcl error in the layout script did not stop the layout build, because
 Magic exits 0 and the GDS of the previous build was still in place. The
 build now deletes the GDS first and fails when Magic's log reports an
 error or no GDS was written.
+
+24 Timestep too small at IREF in two mismatch samples
+----------------------------------------------------
+
+In tt march_rows runs on the extracted core, sample 1 stopped twice with
+"timestep too small" at node IREF, once 12.9 ns and once 212.9 ns into its
+main deck, while sample 2 finished. Tighter abstol and vntol rescued one
+deck and not the other, and so did a larger Newton iteration limit. Both
+decks stopped after a quiet half cycle, where the step had grown to its
+default limit of a fiftieth of the run, 4.6 ns. With the step held to 1 ns
+both finished, in 187 and 193 s of CPU against 230 s before. On the first
+deck this run and one at reltol 1e-4 read the same bits, an access of 3.71
+against 3.68 ns, a replica gap of 4.7 against 4.9 mV, a split of 731
+against 755 mV, an overshoot of 48.8 against 54.8 mV and a precharge gap
+of 549 against 564 ps. Every macro deck now holds its step to 1 ns.
+
+25 Supply current on the toggling workload
+------------------------------------------
+
+With the power bench writing and reading words 0 to 4 of the checkerboard,
+so that D, Q and A0 toggle in every pair, the extracted core and the first
+cut's periphery drew 156.2 uA at tt against the 130 uA limit. A copy of the
+deck with each block on its own supply resistor gave control 47.6 uA, sense
+amplifiers 36.8 uA (72.8 uA in read cycles), precharge 29.2 uA, the core
+28.0 uA, the decoder 4.6 uA and the write drivers 0.7 uA. Inside the sense
+amplifier the latch supply switch drew 15.0 uA, most of it the crowbar
+through the latch while its release devices still hold the outputs low, and
+the integrator reset 10.6 uA. Three changes were tried, each run with the
+power bench at tt:
+
+- Control: the data flip-flops were replaced by pulse-clocked latches, the
+  read-mode register is clocked only while CS, CS_F or the read mode is
+  high, and the precharge and SAE delay chains time only one edge, with
+  half their load. With the precharge devices at 0.45 um this gave
+  138.4 uA, and it is kept.
+- Decoder: the enable buffer and the enable devices of the row NANDs were
+  narrowed. It saved 1.5 uA but slowed the wordline's rise, and at ss_cold
+  march_rows then read 8 bits wrong with a 155 mV wordline overshoot on the
+  first read. It was dropped.
+- Sense amplifier: the latch supply switch at 0.8 um instead of 2 um saved
+  1.6 uA but raised the offset sigma from 9.3 to 10.5 mV. A 6.0/0.20 input
+  pair brought the offset to 7.7 mV but cost 10 uA. Both were dropped.
+
+The supply current stays open at 138.4 uA. What is left is the charge of
+the bitlines in every write and in each read, the sense amplifier's crowbar
+and the control strobes with their 30 fF wires, and closing the gap needs a
+wordline cut at SAE with its own trim path and a sense amplifier with a
+latch that starts only once its inputs have integrated.
+
+26 Split at SAE and replica at ss_cold on the extracted core
+------------------------------------------------------------
+
+On the extracted core, whose bitlines carry 20 fF of wiring against 6.4 fF
+estimated before, march_rows at ss_cold still reads every bit, but the
+smallest split at SAE is 18.7 mV against the 48 mV of six offset sigmas,
+and the dummy wordline stands 33 to 41 mV below the selected wordline at
+SAE against the 15 mV replica_tracking row. Both wordlines are still rising
+when SAE fires, because at ss_cold the read pull-up has about 0.15 V of
+overdrive, and the dummy wordline rises about 0.5 ns later. Settled, 5 ns
+later, the two stand within 3 to 15 mV. Failure 22 had matched the dummy
+wordline's load to a real row's within 1 fF. The rebuilt SAE chain of
+failure 25 moved SAE 0.3 ns later at ss_cold (access 5.81 ns), which did not
+close either row. Both stay open on the pending list.
+
+27 Sense offset on floating bitlines
+------------------------------------
+
+The offset bench now precharges a column of 16 cells with the real
+bitline capacitance, lets the bitlines float and draws a known split before
+SAE, so the kickback of the input pair is in the figure. The sense
+amplifier that read 7.86 mV sigma with bitlines driven through 1 kohm reads
+9.27 mV on floating bitlines at tt (30 samples). A 6.0/0.20 input pair
+reads 7.67 mV but draws 10 uA more supply current, and the latch PMOS at
+2.0/0.40 um alone reads 8.68 mV for 1.8 uA more, so the row stays open.
+
+28 A write in the first standby cycle at ff_hot
+-----------------------------------------------
+
+march_rows at ff_hot read word 0 as 0x0000 in its first read. In the first
+cycle, with CS low, the wordline of word 0 went to VDD and the write drivers
+pulled both bitlines of every column low, because the operating point had
+left the CS register set, so the first clock edge ran a write. The mode
+registers have no reset, and a long standby with CLK running leaves both
+sampled low, which is the state that every macro deck now starts from.
+The datasheet states that the first clock edge after power-up may write
+word 0 when CS has not been sampled low.

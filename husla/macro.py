@@ -15,6 +15,10 @@ CYCLE      = 20e-9
 FIRST_EDGE = 10e-9
 EDGE       = 100e-12
 SETTLE     = 5e-9
+# Left to its default of a fiftieth of the run, the step grew to 4.6 ns in
+# the quiet half cycles, and two tt mismatch samples of march_rows stopped
+# there with "timestep too small" at IREF.
+MAX_STEP   = 1e-9
 PIN_R      = 500
 WORDS      = 16
 BITS       = 16
@@ -201,6 +205,13 @@ def deck(cycles, vdd, stop, code=0, preload=None, probes=(), held=None, vrep_sta
     lines, state = _bench(vdd, flat, preload, {name: _pwl(changes, vdd) for name, changes in pins.items()})
 
     # standby operating point: the mode registers start cleared
+    # A long standby with CLK running leaves CS and the read mode sampled
+    # low. Left to the operating point, the CS register came up set at
+    # ff_hot, and the first clock edge wrote D_R into word 0 with CS low.
+    control = "xmacro.xctrl"
+    for register in ("xfcs", "xfread"):
+        state += [(f"{control}.{register}.{node}", level)
+                  for node, level in (("net4", 0.0), ("net6", vdd), ("net5", 0.0), ("net2", vdd))]
     # VCL and the replica's clamp node float in standby, held only by
     # leakage. At ss and -40 C every stepping method failed to find them,
     # so they are hinted at their standby drift level just below VDD.
@@ -213,7 +224,7 @@ def deck(cycles, vdd, stop, code=0, preload=None, probes=(), held=None, vrep_sta
     saved = ["v(clk)", "i(vdd)"] + [f"v(q{bit})" for bit in range(BITS)] + list(probes)
     lines += [".control", "set wr_singlescale",
               "save " + " ".join(saved),
-              f"tran 0.5n {stop:.4g}",
+              f"tran 0.5n {stop:.4g} 0 {MAX_STEP:.3g}",
               "wrdata macro_wave.txt " + " ".join(saved),
               'echo "@@ done = 1"', ".endc"]
     return "\n".join(lines), saved

@@ -16,14 +16,19 @@ import sense_offset as bench
 
 VDD = 1.2
 MODELS = "/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib"
+COLUMN = ("husla_sense_amp", "husla_precharge", "husla_write_driver", "husla_bitcell")
+
+GAIN = 0.86          # split over draw seen on the drawn bitline
+INJECTION = 0.0003   # V, split left by the precharge release
+LEVEL = 1.228        # V, bitlines at the SAE edge
 
 
 # ---------------------------------------------------------------- analysis
-def comparator(offset, held_band=0.0, flipped_at=None):
-    """Steps a clean comparator with this offset would give the deck."""
+def comparator(offset, held_band=0.0, flipped_at=None, gain=GAIN, bend=0.0):
+    """Steps that a clean comparator with this offset in split would give the deck."""
     points = []
     lower, upper = -bench.RANGE, bench.RANGE
-    splits = [upper, lower]
+    draws = [upper, lower]
 
     def call(split):
         if flipped_at is not None and abs(split - flipped_at) < 1e-9:
@@ -36,21 +41,25 @@ def comparator(offset, held_band=0.0, flipped_at=None):
         if step >= 2:
             middle = (lower + upper) / 2
             if step < bench.BISECTIONS + 2:
-                split = middle
+                draw = middle
             elif step == bench.BISECTIONS + 2:
-                split = middle + bench.CHECK
+                draw = middle + bench.CHECK
             else:
-                split = middle - bench.CHECK
+                draw = middle - bench.CHECK
         else:
-            split = splits[step]
+            draw = draws[step]
+        split = INJECTION + gain * draw + bend * draw * draw
         from_low, from_high = call(split)
-        points.append({"split": split, "preset_low": 0.0, "from_low": from_low,
+        points.append({"draw": draw,
+                       "bl_low": LEVEL + split / 2, "blb_low": LEVEL - split / 2,
+                       "bl_high": LEVEL + split / 2, "blb_high": LEVEL - split / 2,
+                       "preset_low": 0.0, "from_low": from_low,
                        "preset_high": VDD, "from_high": from_high})
         if 2 <= step < bench.BISECTIONS + 2:
             if from_low > VDD / 2:
-                upper = split
+                upper = draw
             else:
-                lower = split
+                lower = draw
     return points
 
 
@@ -58,6 +67,11 @@ def comparator(offset, held_band=0.0, flipped_at=None):
 def test_known_offset_either_sign(offset):
     result = bench.offset_from(comparator(offset), VDD)
     assert result == pytest.approx(offset, abs=1e-4)
+
+
+def test_offset_is_in_split_not_in_draw():
+    result = bench.offset_from(comparator(0.0123, gain=1.3), VDD)
+    assert result == pytest.approx(0.0123, abs=1e-4)
 
 
 def test_held_near_threshold_accepted():
@@ -71,14 +85,39 @@ def test_wide_held_band_fails():
 
 
 def test_flipped_far_from_threshold_fails():
-    points = comparator(0.004, flipped_at=0.0)
+    points = comparator(0.004, flipped_at=INJECTION)
     with pytest.raises(bench.OffsetError):
         bench.offset_from(points, VDD)
 
 
 def test_offset_outside_range_fails():
     with pytest.raises(bench.OffsetError):
-        bench.offset_from(comparator(0.075), VDD)
+        bench.offset_from(comparator(0.095), VDD)
+
+
+@pytest.mark.parametrize("gain", [0.43, 1.72])
+def test_split_gain_off_by_two_fails(gain):
+    with pytest.raises(bench.OffsetError):
+        bench.offset_from(comparator(0.004, gain=gain), VDD)
+
+
+def test_bent_split_fails():
+    with pytest.raises(bench.OffsetError):
+        bench.offset_from(comparator(0.004, bend=1.0), VDD)
+
+
+def test_test_phases_that_disagree_fail():
+    points = comparator(0.002)
+    points[7]["bl_high"] += 0.002
+    with pytest.raises(bench.OffsetError):
+        bench.offset_from(points, VDD)
+
+
+def test_unmeasured_bitline_fails():
+    points = comparator(0.002)
+    points[3]["blb_low"] = -1
+    with pytest.raises(bench.OffsetError):
+        bench.offset_from(points, VDD)
 
 
 def test_preset_not_taken_fails():
@@ -95,9 +134,9 @@ def test_undecided_output_fails():
         bench.offset_from(points, VDD)
 
 
-def test_wrong_split_sequence_fails():
+def test_wrong_draw_sequence_fails():
     points = comparator(0.002)
-    points[6]["split"] += 0.001
+    points[6]["draw"] += 0.001
     with pytest.raises(bench.OffsetError):
         bench.offset_from(points, VDD)
 
@@ -112,8 +151,18 @@ def test_missing_result_fails():
         bench.points_from(results)
 
 
+def test_draw_current_matches_the_split():
+    assert bench.draw_current(-0.030) == pytest.approx(0.030 * bench.BITLINE_EST / bench.DRAW_WIDTH)
+
+
 # ---------------------------------------------------------------- simulation
+def column_cells(sense_amp=None):
+    texts = [(ROOT / "cells" / f"{name}.spice").read_text() for name in COLUMN[1:]]
+    return (sense_amp or (ROOT / "cells" / "husla_sense_amp.spice").read_text()) + "\n".join(texts)
+
+
 def run_bench(tmp_path, netlist_text, library=MODELS):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     header = tmp_path / "header.spice"
     header.write_text(f".lib {library} mos_tt\n.temp 27\n.param vdd={VDD}\n")
     netlist = tmp_path / "cells.spice"
@@ -137,13 +186,19 @@ def shifted_amplifier(shift):
         ".ends husla_sense_amp\n")
 
 
-@pytest.mark.parametrize("shift", [0.015, -0.025])
-def test_series_source_moves_offset(tmp_path, shift):
-    process = run_bench(tmp_path, shifted_amplifier(shift))
+def offset_printed(process):
     assert process.returncode == 0, process.stderr
     lines = process.stdout.strip().splitlines()
     assert len(lines) == 1 and lines[0].startswith("offset_mv = ")
-    assert float(lines[0].split("=")[1]) == pytest.approx(-shift * 1e3, abs=0.5)
+    return float(lines[0].split("=")[1])
+
+
+@pytest.mark.parametrize("shift", [0.015, -0.025])
+def test_series_source_moves_offset(tmp_path, shift):
+    balanced = offset_printed(run_bench(tmp_path / "balanced", column_cells()))
+    shifted = offset_printed(run_bench(tmp_path / "shifted", column_cells(shifted_amplifier(shift))))
+    assert abs(balanced) < 1.0
+    assert shifted - balanced == pytest.approx(-shift * 1e3, abs=0.5)
 
 
 def test_missing_netlist_fails(tmp_path):
@@ -153,13 +208,20 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_netlist_without_amplifier_fails(tmp_path):
-    process = run_bench(tmp_path, (ROOT / "cells" / "husla_precharge.spice").read_text())
+    text = "\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in COLUMN[1:])
+    process = run_bench(tmp_path, text)
+    assert process.returncode != 0
+    assert "offset_mv" not in process.stdout
+
+
+def test_netlist_without_bitcell_fails(tmp_path):
+    text = "\n".join((ROOT / "cells" / f"{name}.spice").read_text() for name in COLUMN[:3])
+    process = run_bench(tmp_path, text)
     assert process.returncode != 0
     assert "offset_mv" not in process.stdout
 
 
 def test_unknown_kit_fails(tmp_path):
-    text = (ROOT / "cells" / "husla_sense_amp.spice").read_text()
-    process = run_bench(tmp_path, text, library="/opt/pdk/nokit/models/cornerMOSlv.lib")
+    process = run_bench(tmp_path, column_cells(), library="/opt/pdk/nokit/models/cornerMOSlv.lib")
     assert process.returncode != 0
     assert "offset_mv" not in process.stdout
