@@ -65,7 +65,7 @@ signoff: $(VENV)/ready netlists layout
 # crossings of the ranges, each block's shortest bench once, outside CI
 CROSS_BENCHES := snm write_margin sense_offset trim march_rows
 CROSS_CONFIG  := records/husla_records.toml
-CROSS_SIM     := $(RUN) signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --samples 1 -j 4
+CROSS_SIM     := $(RUN) signoff sim $(CROSS_CONFIG) $(CROSS_BENCHES) --samples 2 -j 4
 
 crossings: $(VENV)/ready netlists layout
 	mkdir -p build/crossings

@@ -116,7 +116,7 @@ says otherwise.
      - The power bench writes then reads words 0 to 4, whose neighbours
        hold opposite data. Pulse-clocked data latches, a clock-gated
        read-mode register, single-edge delay chains and 0.45 um precharge
-       devices bring the extracted macro from 156.2 to 138.4 uA. The row
+       devices bring the extracted macro from 156.2 to 137.6 uA. The row
        is still open (failure 25).
      - power at tt on the toggling workload (supply_current), open on the
        pending list
@@ -129,7 +129,7 @@ says otherwise.
        the extracted bitline capacitance, at tt, ss_cold and sf_cold.
        march_rows prints the smallest split at SAE over every bit read,
        held by the sense_split row at six sigmas of the 8 mV offset row.
-       At ss_cold on the extracted core the split is 18.7 mV and the
+       At ss_cold on the extracted core the split is 18.9 mV and the
        offset 9.3 mV at tt, so both rows are open (failures 26, 27).
      - sense_offset (sense_offset), march_rows (sense_split), both open on
        the pending list

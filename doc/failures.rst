@@ -278,18 +278,20 @@ power bench at tt:
   1.6 uA but raised the offset sigma from 9.3 to 10.5 mV. A 6.0/0.20 input
   pair brought the offset to 7.7 mV but cost 10 uA. Both were dropped.
 
-The supply current stays open at 138.4 uA. What is left is the charge of
-the bitlines in every write and in each read, the sense amplifier's crowbar
-and the control strobes with their 30 fF wires, and closing the gap needs a
-wordline cut at SAE with its own trim path and a sense amplifier with a
-latch that starts only once its inputs have integrated.
+With every macro deck started from the standby state of failure 28, the
+power bench read 137.6 uA, and the supply current stays open there. What
+is left is the charge of the bitlines in every write and in each read, the
+sense amplifier's crowbar and the control strobes with their 30 fF wires,
+and closing the gap needs a wordline cut at SAE with its own trim path and
+a sense amplifier with a latch that starts only once its inputs have
+integrated.
 
 26 Split at SAE and replica at ss_cold on the extracted core
 ------------------------------------------------------------
 
 On the extracted core, whose bitlines carry 20 fF of wiring against 6.4 fF
 estimated before, march_rows at ss_cold still reads every bit, but the
-smallest split at SAE is 18.7 mV against the 48 mV of six offset sigmas,
+smallest split at SAE is 18.9 mV against the 48 mV of six offset sigmas,
 and the dummy wordline stands 33 to 41 mV below the selected wordline at
 SAE against the 15 mV replica_tracking row. Both wordlines are still rising
 when SAE fires, because at ss_cold the read pull-up has about 0.15 V of

@@ -19,7 +19,11 @@ class TableError(ValueError):
 
 
 def figures(text):
-    """{(bench, figure): value} from the lines that signoff sim prints."""
+    """{(bench, figure): value} from the lines that signoff sim prints.
+
+    Where a bench prints a figure more than once, as trim does for each
+    temperature, the first line is kept.
+    """
     found = {}
     for line in text.splitlines():
         match = LINE.match(line.strip())
@@ -28,10 +32,24 @@ def figures(text):
         for item in match.group(3).split(", "):
             name, _, value = item.partition("=")
             try:
-                found[(match.group(1), name.strip())] = float(value.split("..")[0])
+                found.setdefault((match.group(1), name.strip()), number_or_range(value))
             except ValueError:
                 continue
     return found
+
+
+def number_or_range(value):
+    """A float, or (lowest, highest) from a mismatch run's 'a..b(sigma s)'."""
+    if ".." not in value:
+        return float(value)
+    low, _, rest = value.partition("..")
+    return (float(low), float(rest.split("(")[0]))
+
+
+def cell(value):
+    if isinstance(value, tuple):
+        return f"{value[0]:.4g} to {value[1]:.4g}"
+    return f"{value:.4g}"
 
 
 def table(folder):
@@ -44,7 +62,7 @@ def table(folder):
         missing = [f"{bench}.{name}" for bench, name in SHOWN if (bench, name) not in found]
         if missing:
             raise TableError(f"{log} has no {', '.join(missing)}")
-        rows.append([case] + [f"{found[key]:.4g}" for key in SHOWN])
+        rows.append([case] + [cell(found[key]) for key in SHOWN])
     header = ["case"] + [name for _, name in SHOWN]
     lines = [".. list-table::", "   :header-rows: 1", ""]
     for row in [header] + rows:

@@ -28,6 +28,23 @@ def test_figures_are_read_by_bench_and_name():
     assert ("row", "access_time") not in found
 
 
+def test_mismatch_range_keeps_both_ends():
+    line = "march_rows ss_cold mismatch: code=6, access_ns=5.681..5.842(sigma 0.114), split_mv=-2..36(sigma 1)"
+    found = crossings_table.figures(line)
+    assert found[("march_rows", "access_ns")] == (5.681, 5.842)
+    assert found[("march_rows", "split_mv")] == (-2.0, 36.0)
+    assert found[("march_rows", "code")] == 6
+    assert crossings_table.cell(found[("march_rows", "access_ns")]) == "5.681 to 5.842"
+
+
+def test_first_of_repeated_lines_is_kept():
+    text = ("trim ss_cold temp=27 vdd=1.2: code=6, wl_level_v=0.78\n"
+            "trim ss_cold temp=-40 vdd=1.2: code=6, wl_level_v=0.74\n")
+    assert crossings_table.figures(text)[("trim", "wl_level_v")] == 0.78
+    reversed_text = "\n".join(reversed(text.strip().splitlines()))
+    assert crossings_table.figures(reversed_text)[("trim", "wl_level_v")] == 0.74
+
+
 def test_table_lists_every_case(tmp_path):
     for case in crossings_table.CASES:
         (tmp_path / f"{case}.log").write_text(LOG)
