@@ -249,7 +249,8 @@ both finished, in 187 and 193 s of CPU against 230 s before. On the first
 deck this run and one at reltol 1e-4 read the same bits, an access of 3.71
 against 3.68 ns, a replica gap of 4.7 against 4.9 mV, a split of 731
 against 755 mV, an overshoot of 48.8 against 54.8 mV and a precharge gap
-of 549 against 564 ps. Every macro deck now holds its step to 1 ns.
+of 549 against 564 ps. Every macro deck then held its step to 1 ns, and
+now to 0.2 ns (failure 29).
 
 25 Supply current on the toggling workload
 ------------------------------------------
@@ -323,3 +324,24 @@ registers have no reset, and a long standby with CLK running leaves both
 sampled low, which is the state that every macro deck now starts from.
 The datasheet states that the first clock edge after power-up may write
 word 0 when CS has not been sampled low.
+
+29 Timestep too small at IREF after the step limit
+--------------------------------------------------
+
+With the step held to 1 ns (failure 24), the clean-clone CI runs still
+stopped twice with "timestep too small" at node IREF: the tt core_trim run
+of the planted layout fault 0.38 ns after RDE rose, and the second ff_hot
+sample of march_rows 32.1 ns into its main deck, as SAE rose. On the
+core_trim deck a larger abstol, a larger gmin and a shorter step did not
+help, while a 1 Tohm shunt from every node to ground (rshunt) and the
+trapezoidal method both did. On the march_rows deck the shunt alone let the
+run go on, but in the step at 32.1 ns three unselected cells of row 15
+flipped with their wordline at 0 V, and Sparse 1.3 with the shunt flipped
+one. Runs at reltol 1e-4, or with the step held to 0.2 ns, kept every cell.
+With the shunt and the 0.2 ns step the second sf_cold sample then stopped
+at 54.1 ns, again as SAE rose, and finished without the shunt. The
+trapezoidal method finished every deck but moved the wordline overshoot
+from 71 to 123 mV and the replica gap from 11 to 19 mV against gear, so it
+was not taken. The core's configuration now sets the shunt, and every
+macro deck holds its step to 0.2 ns without it. On the nominal tt
+core_trim deck the shunt moved each of the eight VREP readings by 3 uV.

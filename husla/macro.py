@@ -16,9 +16,10 @@ FIRST_EDGE = 10e-9
 EDGE       = 100e-12
 SETTLE     = 5e-9
 # Left to its default of a fiftieth of the run, the step grew to 4.6 ns in
-# the quiet half cycles, and two tt mismatch samples of march_rows stopped
-# there with "timestep too small" at IREF.
-MAX_STEP   = 1e-9
+# the quiet half cycles, and runs stopped with "timestep too small" at IREF.
+# At 1 ns one ff_hot sample still stopped as SAE rose, or with a shunt on
+# every node flipped three unselected cells in a single step.
+MAX_STEP   = 0.2e-9
 PIN_R      = 500
 WORDS      = 16
 BITS       = 16
