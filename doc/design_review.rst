@@ -116,8 +116,8 @@ says otherwise.
      - The power bench writes then reads words 0 to 4, whose neighbours
        hold opposite data. Pulse-clocked data latches, a clock-gated
        read-mode register, single-edge delay chains and 0.45 um precharge
-       devices bring the extracted macro from 156.2 to 137.6 uA. The row
-       is still open (failure 25).
+       devices bring the extracted macro from 156.2 to 137.5 uA in the CI
+       sign-off of commit 6315074. The row is still open (failure 25).
      - power at tt on the toggling workload (supply_current), open on the
        pending list
    * - R12
@@ -129,8 +129,9 @@ says otherwise.
        the extracted bitline capacitance, at tt, ss_cold and sf_cold.
        march_rows prints the smallest split at SAE over every bit read,
        held by the sense_split row at six sigmas of the 8 mV offset row.
-       At ss_cold on the extracted core the split is 18.9 mV and the
-       offset 9.3 mV at tt, so both rows are open (failures 26, 27).
+       In the CI sign-off of commit 6315074 the split at ss_cold is
+       17.3 mV and the offset 9.3 mV at tt, so both rows are open
+       (failures 26, 27).
      - sense_offset (sense_offset), march_rows (sense_split), both open on
        the pending list
    * - R13
