@@ -104,9 +104,10 @@ the bitcell fault (a wide pull-up) by write_margin with 102.2 mV at
 sf_cold, and the layout fault (the main clamp's TRIM wires swapped in the
 layout script) by wordline_trim with 59.4 mV at ff_hot.
 
-The plot below shows the replica wordline against the trim code at 27 C and
-1.2 V for each process corner, from the trim runs of the first cut's
-sign-off (`make plots`, schematic core). The band is the 30 mV trim window.
+The plot below shows the VREP reading against the trim code at 27 C and
+1.2 V for each process corner, from the trim runs of the same CI sign-off
+on the extracted core (`doc/plot_trim.py`, which `make plots` runs on the
+last local sign-off). The band is the 30 mV trim window.
 
 ![Replica level against trim code](doc/trim_codes.png)
 
@@ -153,7 +154,7 @@ because a first rising edge may otherwise write D into the addressed word.
 | D[15:0] | input | write data, held 2 ns after the rising CLK edge |
 | Q[15:0] | output | read data, held until the next read, for one gate and 10 fF |
 | TRIM[2:0] | input | clamp width code, static |
-| IREF | input | 4 uA into the pin, from a source of 10 Mohm or more with 0.2 pF or less; the macro carries 1 pF of its own decoupling |
+| IREF | input | 4 uA into the pin, from a source of 10 Mohm with 0.2 pF as the benches drive it; the macro carries 1 pF of its own decoupling |
 | VREP | analog output | replica read wordline behind 0.5 Mohm, for trim |
 
 ## 5 Production trim
