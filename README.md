@@ -140,9 +140,9 @@ falling edge before the access edge, so they must be valid half a cycle
 (10 ns) before it. D is taken by latches that close 0.8 to 1.3 ns after
 the rising CLK edge of a write (a deck of the control block alone, nominal
 devices at tt, ss at 1.08 V and -40 C, and ff at 1.32 V and 125 C), so D
-must be held 2 ns after that edge. The mode registers have no reset: after power-up CS must be
-sampled low on one falling CLK edge before the contents are relied on,
-because a first rising edge may otherwise write D into the addressed word.
+must be held 2 ns after that edge. The mode registers have no reset, so a
+first rising CLK edge after power-up may write D into the addressed word
+until a falling edge has sampled CS low.
 
 | Pin | Direction | Function |
 |---|---|---|
@@ -199,11 +199,12 @@ drive every pin through 500 ohm with 100 ps edges, load Q with one kit
 inverter and 10 fF, and drive IREF and load VREP as sections 4 and 5 state.
 
 The whole-macro decks are solved with KLU at reltol 1e-3 with the time step
-held to 0.2 ns (failures notes 24 and 29).
-On one tt march_rows deck, reltol 1e-3 with the step held to 1 ns read the
-same bits as reltol 1e-4, with access 3.71 against 3.68 ns, replica gap 4.7
-against 4.9 mV, split 731 against 755 mV, overshoot 48.8 against 54.8 mV and
-precharge gap 549 against 564 ps.
+held to 0.2 ns, and the core's configuration sets a 1 Tohm shunt on every
+node (failures notes 24 and 29). On one tt march_rows deck, reltol 1e-3
+with the step held to 1 ns read the same bits as reltol 1e-4, with access
+3.71 against 3.68 ns, replica gap 4.7 against 4.9 mV, split 731 against
+755 mV, overshoot 48.8 against 54.8 mV and precharge gap 549 against
+564 ps.
 
 The table below gives the runs of each bench in that CI sign-off and their
 time, read from the file times of the run folders. Each ngspice run uses
