@@ -10,9 +10,9 @@ RUN     := PATH=$(CURDIR)/$(VENV)/bin:$$PATH
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 GDS     := build/layout/husla_core.gds
 
-BENCHES := march_full march_inverse march_rows power standby trim snm write_margin sense_offset
+BENCHES := march_full march_inverse march_rows power standby trim snm write_margin sense_offset model
 
-.PHONY: all netlists layout test main signoff plots core_trim crossings trim-mismatch standby-mismatch $(BENCHES)
+.PHONY: all netlists layout test main signoff plots core_trim crossings trim-mismatch standby-mismatch model-sweep $(BENCHES)
 
 all: test
 
@@ -90,10 +90,25 @@ standby-mismatch: $(VENV)/ready netlists layout
 	$(RECORDS) standby --corner ff_hot --samples 10 -j 4 --out build/standby_mismatch
 	$(PYTHON) records/mismatch_summary.py build/standby_mismatch/spec/values.csv standby_mismatch
 
-# datasheet plot from the last whole sign-off
+# model curves against supply and temperature, at tt
+model-sweep: $(VENV)/ready netlists layout
+	$(RECORDS) model_sweep --corner tt --samples 0 -j 4 --at vdd=1.08,1.2,1.32 --at temp=-40,27,125 \
+		--out build/model_sweep
+	$(PYTHON) doc/plot_model.py build/model_sweep doc/model_access.png doc/model_sweep.rst
+
+# datasheet plots, the trim codes from the last whole sign-off
 plots: $(VENV)/ready layout
 	PYTHONPATH=. $(PYTHON) doc/plot_trim.py build/signoff/husla doc/trim_codes.png
 	$(PYTHON_EXE) doc/plot_layout.py $(GDS) doc/husla_core.png
+	$(RUN) signoff sim $(CONFIG) snm --corner tt --samples 0 --out build/plots/snm_tt
+	$(RUN) signoff sim $(CONFIG) snm --corner fs_hot --samples 0 --out build/plots/snm_fs_hot
+	PYTHONPATH=. $(PYTHON) doc/plot_butterfly.py build/plots/snm_tt/spec/snm/tt \
+		build/plots/snm_fs_hot/spec/snm/fs_hot doc/butterfly.png
+
+# BIST benches, the Icarus runs and the flow (outputs in build/bist_flow)
+.PHONY: bist bist_flow
+bist bist_flow: $(VENV)/ready
+	$(RUN) signoff sim $(CONFIG) $@ --corner tt
 
 # LU.b tie distance and wide-metal spacing of the drawn core
 .PHONY: rules

@@ -345,3 +345,67 @@ from 71 to 123 mV and the replica gap from 11 to 19 mV against gear, so it
 was not taken. The core's configuration now sets the shunt, and every
 macro deck holds its step to 0.2 ns without it. On the nominal tt
 core_trim deck the shunt moved each of the eight VREP readings by 3 uV.
+
+30 Clamp run without the IREF diode
+-----------------------------------
+
+The model's first clamp run placed the clamp and one driver alone. Every
+operating point failed its gmin and source stepping, and VCL read 1.19 V
+with no clamp current at the 4 uA reference. The IREF diode of both bleed
+mirrors sits in the replica, so the reference current had no path to
+ground. The clamp run now carries the replica with its pin load, as the
+core does, and its 24 points fit the EKV law within 0.3 mV at tt.
+
+31 No operating point for the nominal read at ss_cold
+-----------------------------------------------------
+
+The model bench's read of the extracted array at ss_cold, on nominal
+devices, stopped at its operating point with "timestep too small" at node
+IREF. march_rows had passed there on both of its mismatch samples with the
+same hint of VCL 50 mV below VDD. With VCL and the replica's clamp node
+hinted 100 mV below VDD the same deck converged in 142 s of CPU. A 1 Tohm
+shunt did not help, and the Sparse solver converged in 638 s. The model's
+read now hints VCL 100 mV below VDD at every corner. The other macro
+benches keep 50 mV.
+
+32 Bitline start state lost at ss_cold
+--------------------------------------
+
+The model's bitline run set BL0 to VDD with an .ic and timed its fall under
+a 20 uA draw. At ss_cold the operating point failed over to a transient
+one, which started BL0 at 0.17 V, so the fall was never timed. The run now
+precharges BL0 through the real husla_precharge and releases PRE_N before
+the draw starts.
+
+33 Alpha-power fit near threshold
+---------------------------------
+
+At sf_cold (1.08 V, -40 C) the alpha-power fit of the read current missed
+its points by more than 10 %, because the sweep from 0.45 VDD up still held
+the cell's near-threshold current. From 0.55 VDD up the fit holds within
+4 % at sf_cold, 2.4 % at tt and 0.9 % at fs_hot. Every trimmed wordline
+lies above that level.
+
+34 Write margin sensitivities stopped at fs_hot
+-----------------------------------------------
+
+The model first took the write margin's sigma from six runs with one
+device's threshold moved each. At fs_hot one of them stopped with
+"timestep too small" at the wordline. The model now takes the nominal
+cell's write margin from the write_margin bench's own deck, and the worst
+sample stays the row's figure.
+
+35 Cell slips that the margins absorb
+-------------------------------------
+
+A second planted bitcell fault aimed at write_margin was sought among
+sizing slips, each run on a patched copy at sf_cold with 30 samples (the
+clean cell's worst is 220.8 mV). Access devices at 0.15 um wide gave
+185.8 mV, at 0.15/0.15 um 184.5 mV, and at 0.26 um long 303.9 mV. Pull-ups
+at 0.30 um wide gave 194.9 mV, at 0.30/0.13 um 177.9 mV, and at 0.45 um
+145.2 mV with 2 of 30 samples below 150 mV. Pull-downs at 0.30 um wide left
+the read SNM at 239.4 mV at fs_hot (30 samples, limit 70). Only the pull-up
+at the pull-down width (0.60 um) fails the row with a clear margin, and it
+is the planted fault. The second circuit fault is a clock gate enable tied
+to VDD in the control block, which the standby bench reads as 34.2 uA at
+ff_hot.

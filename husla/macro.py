@@ -32,6 +32,7 @@ IREF_UA      = 4.0
 IREF_OHM     = "10meg"
 IREF_CAP     = "0.2p"
 METER_OHM    = "1g"
+STANDBY_DROP = 0.05   # V, standby hint of VCL below VDD
 METER_LEAK   = "1n"
 VREP_PIN_CAP = "2p"
 
@@ -195,10 +196,11 @@ def _settings(state):
 
 
 def deck(cycles, vdd, stop, code=0, preload=None, probes=(), held=None, vrep_start=None,
-         flat=False):
+         flat=False, standby_drop=STANDBY_DROP):
     """Whole-macro transient: pins driven through PIN_R, Q loaded with one gate and 10 fF.
 
-    HELD holds CLK high from that cycle on.
+    HELD holds CLK high from that cycle on. STANDBY_DROP places the hint of
+    VCL and the replica's clamp node below VDD.
     """
     pins = _pins(cycles, held)
     for bit in range(3):
@@ -216,8 +218,9 @@ def deck(cycles, vdd, stop, code=0, preload=None, probes=(), held=None, vrep_sta
     # VCL and the replica's clamp node float in standby, held only by
     # leakage. At ss and -40 C every stepping method failed to find them,
     # so they are hinted at their standby drift level just below VDD.
-    lines.append(f".nodeset v(xmacro.rde)=0 v(iref)=0.6 v({core_net('vcl', flat)})={vdd - 0.05:.4g} "
-                 f"v({core_net('xrep.vclr', flat)})={vdd - 0.05:.4g}")
+    hint = vdd - standby_drop
+    lines.append(f".nodeset v(xmacro.rde)=0 v(iref)=0.6 v({core_net('vcl', flat)})={hint:.4g} "
+                 f"v({core_net('xrep.vclr', flat)})={hint:.4g}")
     if vrep_start is not None:
         state.append(("vrep", vrep_start))
     lines.append(".ic " + _settings(state))
@@ -339,12 +342,13 @@ def flat_core(session):
 
 
 def run(session, name, cycles, code, preload=None, probes=(), temp=None, vdd=None,
-        stop=None, held=None, vrep_start=None):
+        stop=None, held=None, vrep_start=None, standby_drop=STANDBY_DROP):
     supply = session.vdd if vdd is None else vdd
     if stop is None:
         stop = rise(len(cycles) - 1) + CYCLE - 0.5e-9
     text, saved = deck(cycles, supply, stop, code=code, preload=preload, probes=probes,
-                       held=held, vrep_start=vrep_start, flat=flat_core(session))
+                       held=held, vrep_start=vrep_start, flat=flat_core(session),
+                       standby_drop=standby_drop)
     results = session.run(name, text, temp=temp, vdd=vdd, include=INCLUDES)
     if results.get("done") != 1:
         raise SimulationError(f"{name} did not finish")

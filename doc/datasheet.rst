@@ -1,0 +1,521 @@
+Husla SRAM macro datasheet
+==========================
+
+1 Design
+--------
+
+Husla (``husla_macro``) is a 256-bit single-port 6T SRAM hard macro of 16
+words of 16 bits on IHP SG13G2. It is built from sg13_lv MOS devices and a
+few kit standard cells, and runs at 1.2 V (1.08 to 1.32 V) from -40 to 125 C
+with a 50 MHz clock. Reads use a reduced-swing wordline that is trimmed once
+in production, and writes use a full-swing wordline.
+
+1.1 Blocks
+~~~~~~~~~~
+
+The macro contains the blocks below. The core (array, wordline drivers,
+clamp and replica) is drawn, and the macro benches simulate its extracted
+netlist. The other blocks are simulated from their schematics with estimated
+wire loads.
+
+================  ====================================  ===========================================================  =========
+Block             Cell                                  Contents                                                     View
+================  ====================================  ===========================================================  =========
+Array             husla_array, husla_bitcell            16 x 16 cells, access 0.30/0.13 um, pull-down 0.60/0.13 um,  drawn
+                                                        pull-up 0.15/0.15 um
+Wordline drivers  husla_wl_driver                       16 drivers, read pull-up 5 um from VCL, write pull-up        drawn
+                                                        1.5 um from VDD
+Clamp             husla_clamp                           trimmed PMOS clamp, 16 uA bleed, 0.3 pF on VCL               drawn
+Replica           husla_replica                         clamp copy, one driver, dummy wordline of 18 gates,          drawn
+                                                        0.5 Mohm to VREP, 1 pF on IREF
+Control           husla_control                         falling-edge mode registers, address registers, data         schematic
+                                                        latches, strobes and SAE delay
+Decoder           husla_decoder                         static 4 to 16 row decoder enabled by WLEN                   schematic
+Columns           husla_precharge, husla_write_driver,  precharge, NMOS write driver and double-tail latch sense     schematic
+                  husla_sense_amp                       amplifier with held output, one set a column
+================  ====================================  ===========================================================  =========
+
+1.2 Read wordline
+~~~~~~~~~~~~~~~~~
+
+While a cell is read, its access devices are weakened by a wordline held
+well below VDD. The read pull-up of the selected driver is supplied from the
+clamp node VCL, and its n-well is tied to VCL to avoid back bias. VCL is
+held one PMOS diode drop below VDD by the clamp, a diode-connected PMOS of L
+0.5 um, against an NMOS bleed of 16 uA mirrored 1:4 from the 4 uA reference
+at IREF. TRIM[2:0] sets the clamp width from 9 to 112 um in seven steps of
+about 21 mV, and the trimmed read wordline sits near 0.78 V at 27 C and 1.2
+V. The clamp gate is joined to VCL and the bleed is switched on only while
+RDE is high. VCL carries 0.3 pF of MIM decoupling.
+
+The pull-down stack of each driver takes the gates of both pull-ups. The
+wordline is therefore pulled low as soon as RD or WR falls.
+
+1.3 Replica
+~~~~~~~~~~~
+
+The replica contains a full-size copy of the clamp and bleed, one wordline
+driver and a dummy wordline of 18 access gates, whose extracted load matches
+a row of the array within 1 fF. The dummy wordline is raised by WLEN in a
+read and follows the droop of VCL as the selected wordline does. It reaches
+the VREP pin through a 0.5 Mohm rhigh resistor, where production trim reads
+it (section 4). The IREF diode of both bleed mirrors is placed in the
+replica with 1 pF of decoupling.
+
+1.4 Cycle
+~~~~~~~~~
+
+CLK high is the access phase and CLK low the precharge phase. The falling
+CLK edge samples CS and WE into two mode registers half a cycle before the
+access edge. A read (CS high, WE low) raises RDE at that edge, and the clamp
+and bleed pull VCL down from its standby level before the wordline rises. A
+write (CS high, WE high) sets the write mode. The rising edge then registers
+A and starts the access.
+
+In a read, RD and WLEN rise with CLK and the selected wordline rises to VCL.
+The SAE delay chain fires the sense amplifiers once the bitline split has
+developed, and the output latch of each column takes the result and holds Q
+until the next read. SAE falls with CLK.
+
+In a write, the data latches are open for a pulse of 0.8 to 1.3 ns after the
+rising edge, and WRE then lets the write driver of each column pull one
+bitline low. The selected wordline rises to VDD.
+
+When CLK falls, the wordline is pulled low. The precharge stays off until
+the wordline is below 0.1 V and then restores the bitlines to VDD in the low
+phase.
+
+1.5 Standby and power-up
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+CS sampled low at a falling edge puts the macro in standby. RDE falls, which
+turns the clamp off and switches the bleed off, and a clock gate on the
+registered CS stops all registers but the CS register. The precharge holds
+the bitlines at VDD. VCL is then held only by leakage and drifts up toward
+VDD, which the first read after a long standby must pull down again (section
+5).
+
+The mode registers have no reset. After power-up, CLK must run with CS low
+through one falling edge before the first access, because a rising edge
+before that may write D into the addressed word.
+
+2 Pins
+------
+
+The macro ``husla_macro`` has the pins below.
+
+=========  =============  ===================================================================
+Pin        Direction      Function
+=========  =============  ===================================================================
+VDD, VSS   supply         1.2 V nominal
+CLK        input          50 MHz clock, 50 % duty, high is the access phase
+CS         input          macro select, low for standby, sampled on the falling edge
+WE         input          high for a write, low for a read, sampled on the falling edge
+A[3:0]     input          word address, registered on the rising edge
+D[15:0]    input          write data, held 2 ns after the rising edge of a write
+Q[15:0]    output         read data, held until the next read
+TRIM[2:0]  input          clamp width code, static
+IREF       input          4 uA into the pin, 1 pF of decoupling inside the macro
+VREP       analog output  replica read wordline behind 0.5 Mohm, up to 2 pF of load, for trim
+=========  =============  ===================================================================
+
+The macro benches drive the inputs through 500 ohm with 100 ps edges and
+load each Q with one kit inverter (sg13g2_inv_1) and 10 fF. IREF is driven
+from a 4 uA source of 10 Mohm with 0.2 pF, and VREP carries 2 pF with the
+meter of section 4. The 4 uA at IREF comes from the reference and is not
+part of the supply figures.
+
+3 Timing
+--------
+
+CLK runs at 50 MHz with a 50 % duty cycle, the only frequency that was
+simulated. CS and WE are sampled only on the falling edge before the access
+edge, so they must be valid half a cycle (10 ns) ahead of the rising edge
+and held through that falling edge. A is registered at the rising edge. D is
+taken by latches that close 0.8 to 1.3 ns after the rising edge of a write,
+so D must be held 2 ns after it. Q changes only in a read, and is held until
+the next one.
+
+The access time runs from CLK at VDD/2 to Q at VDD/2, timed for each bit
+whose Q held the other level at the clock edge. In the benches the inputs
+change 5 ns after a rising edge. CS and WE then arrive 5 ns before the
+falling edge that samples them, and A and D 15 ns before the rising edge.
+Shorter setup and hold times of A and D were not simulated. The table below
+gives the timing with the run that each figure comes from.
+
+=======================================  ====  ====  ====  ================================================================
+Parameter                                Min   Max   Unit  Source
+=======================================  ====  ====  ====  ================================================================
+CLK frequency                            50    50    MHz   specification, all macro benches
+CLK high time                            10          ns    all macro benches
+CS, WE valid before the rising edge      10          ns    sampled on the falling edge half a cycle ahead
+A, D setup before the rising edge        15          ns    bench drive, not simulated shorter
+A hold after the rising edge             5           ns    bench drive, not simulated shorter
+D hold after the rising edge of a write  2           ns    deck of the control block alone, latch closing at 0.8 to 1.3 ns
+                                                           (nominal devices at tt, ss at 1.08 V and -40 C, ff at 1.32 V and
+                                                           125 C)
+Access time, CLK to Q                    2.76  5.79  ns    march_rows, extracted core, sign-off of commit 6315074 (ff_hot
+                                                           sample 2 and ss_cold sample 1), limit 8 ns
+=======================================  ====  ====  ====  ================================================================
+
+4 Production trim
+-----------------
+
+Trim is a settled DC reading at 27 C and 1.2 V. CS is held high and WE low,
+and CLK is stopped high in a read. RDE, WLEN and the dummy wordline then
+stay up. Each of the eight TRIM codes is applied in turn, and VREP is read 6
+us after the code changes, once the pin has settled through the 0.5 Mohm
+resistor. The meter must have an input resistance of 1 Gohm or more and a
+leakage of 1 nA or less, and the pin with its wiring may carry up to 2 pF. A
+10 Mohm meter would read about 37 mV low.
+
+The code whose reading lies nearest 0.78 V is chosen, and TRIM[2:0] must
+hold it whenever the macro runs. The trim script (``husla/trim.py``) fails
+when a reading is missing or garbled, when the readings are not monotonic in
+the code, when a step lies outside 5 to 40 mV, or when no code reads within
+20 mV of 0.78 V.
+
+Each bench that uses the read wordline first runs this trim on the whole
+macro at 27 C and 1.2 V, with the corner's process and mismatch sample, and
+then runs at its corner on the chosen code. The sign-off of commit 6315074
+chose the codes below on the extracted core.
+
+=======  ====  ================  ======  =====================
+Corner   Code  Trimmed wordline  Error   VREP against wordline
+=======  ====  ================  ======  =====================
+tt       4     0.789 V           9.3 mV  0.90 mV
+ss_cold  6     0.782 V           1.6 mV  1.19 mV
+ff_hot   1     0.777 V           3.2 mV  0.66 mV
+sf_cold  2     0.774 V           5.6 mV  1.20 mV
+fs_hot   5     0.785 V           5.2 mV  0.66 mV
+=======  ====  ================  ======  =====================
+
+.. figure:: trim_codes.png
+
+   VREP against the TRIM code at 27 C and 1.2 V for each process corner,
+   from the trim runs of the sign-off of commit 6315074 on the extracted
+   core, drawn by ``doc/plot_trim.py``. The band is the 30 mV window of the
+   wordline_trim row.
+
+The trimmed level follows VDD one for one and rises with temperature. The
+table below gives it at tt on code 4 with nominal devices, from the trim
+sweep of ``make crossings`` on the extracted core of commit 6e25e8b. The
+wordline_range row (0.66 to 0.93 V) is judged at 1.2 V only, where the level
+stays between 0.744 and 0.856 V at all five corners.
+
+===========  =======  =======  =======
+Temperature  1.08 V   1.2 V    1.32 V
+===========  =======  =======  =======
+-40 C        0.640 V  0.758 V  0.876 V
+27 C         0.671 V  0.789 V  0.907 V
+125 C        0.737 V  0.855 V  0.973 V
+===========  =======  =======  =======
+
+5 Power and standby
+-------------------
+
+The table below gives the supply figures. The active figure is the mean VDD
+current while words 0 to 4 of the checkerboard are written and read in turn
+at 50 MHz. Neighbouring words hold opposite data, and D, Q and A0 toggle in
+each pair.
+
+================================  ======  ========  ======  =====================================================
+Figure                            Corner  Value     Limit   Run
+================================  ======  ========  ======  =====================================================
+Supply current, write and read    tt      137.5 uA  130 uA  power, sign-off of commit 6315074, open
+Standby current, CLK running      ff_hot  7.72 uA   10 uA   standby, sign-off of commit 6315074
+Standby current, CLK stopped low  ff_hot  6.27 uA           standby, sign-off of commit 6315074
+Standby current, mean + 3 sigma   ff_hot  8.05 uA   10 uA   ``make standby-mismatch``, 10 samples, commit 6e25e8b
+================================  ======  ========  ======  =====================================================
+
+The supply current misses its limit by 5.8 %. Most of it is the charge of
+the bitlines in each write and read, the crowbar current of the sense
+amplifiers and the control strobes (Husla design failures, section 25).
+
+In standby the bleed is off and only the CS register is clocked. VCL drifts
+up toward VDD, and RDE rises half a cycle before a read so that the bleed
+can pull it down. At ss_cold that half cycle is too short, and the first
+read after a long standby starts with the wordline 157 mV above its settled
+level (wordline_overshoot row, open). The read is still correct.
+
+6 Corners
+---------
+
+Each row is judged at the corners below, or at those that the row names.
+Passives (resistors, capacitors and HBTs) take the kit's worst-case or
+best-case models as listed.
+
+=======  =======  ======  ===========  ==========  ================================================
+Corner   Process  VDD     Temperature  Passives    Purpose
+=======  =======  ======  ===========  ==========  ================================================
+tt       tt       1.2 V   27 C         typical     typical figures, all-bit marches, supply current
+ss_cold  ss       1.08 V  -40 C        worst case  slowest read and access
+ff_hot   ff       1.32 V  125 C        best case   leakage, standby current, shortest access
+sf_cold  sf       1.08 V  -40 C        worst case  writing (weak NMOS, strong PMOS, low supply)
+fs_hot   fs       1.32 V  125 C        best case   reading (weak PMOS, high supply, hot)
+=======  =======  ======  ===========  ==========  ================================================
+
+Rows with mismatch use 2 samples a corner for the macro benches and 30 for
+the bitcell and sense amplifier benches. The crossings of these ranges are
+kept in Husla corner crossings, section 1.
+
+7 Results
+---------
+
+The table below gives every row of the specification and the project's rows,
+with the worst figure over the corners and mismatch samples that the row
+names. The figures come from the sign-off of commit 6315074, and Run names
+the bench that made each one. That sign-off closed SIGNOFF OPEN for the
+macro, with each failing row on the pending list, and SIGNOFF PASS for the
+drawn core. In the View column, extracted core means the bench simulated the
+core's extracted netlist (wiring capacitance, no wire resistance) with the
+schematic periphery, and schematic means a block's own schematic. The model
+and BIST rows are not built yet.
+
+============================  =================================  ================  =======================  ==============  =============
+Row                           Limit                              Result            Worst at                 View            Run
+============================  =================================  ================  =======================  ==============  =============
+checkerboard_all_bits         0 errors                           0                 tt                       extracted core  march_full
+inverse_all_bits              0 errors                           0                 tt                       extracted core  march_inverse
+checkerboard_rows             0 errors                           0                 5 corners, 2 samples     extracted core  march_rows
+access_time                   8 ns or less                       5.79 ns           ss_cold, sample 1        extracted core  march_rows
+replica_tracking              15 mV or less                      42.7 mV, open     ss_cold, sample 2        extracted core  march_rows
+read_snm                      70 mV or more, mean minus 3 sigma  268.3 mV          fs_hot, 30 samples       schematic       snm
+read_snm_stretch              90 mV or more, mean minus 3 sigma  268.3 mV          fs_hot, 30 samples       schematic       snm
+write_margin                  150 mV or more, worst sample       220.8 mV          sf_cold, sample 9 of 30  schematic       write_margin
+wordline_trim                 within 30 mV of 0.78 V at 27 C     9.3 mV            tt, code 4               extracted core  trim
+wordline_trim, core alone     within 30 mV of 0.78 V at 27 C     9.3 mV            tt, code 4               extracted core  core_trim
+wordline_range                0.66 to 0.93 V, -40 to 125 C       0.744 to 0.856 V  ss_cold, -40 and 125 C   extracted core  trim
+supply_current                130 uA or less                     137.5 uA, open    tt                       extracted core  power
+standby_current               10 uA or less                      7.72 uA           ff_hot                   extracted core  standby
+model_access                  within 15 %                        FIGURE_PENDING    FIGURE_PENDING           model           model
+read_failure_stretch          below 1e-6 a bit at 1.08 V         FIGURE_PENDING    FIGURE_PENDING           model           model
+bist_bench                    0 failures                         FIGURE_PENDING    tt                       model           bist
+bist_reset                    0 unknown outputs after reset      FIGURE_PENDING    tt                       model           bist
+bist_route                    0 violations                       FIGURE_PENDING    tt                       BIST flow       bist_flow
+bist_setup_slow               0 ns or more, 5 % derate           FIGURE_PENDING    slow corner              BIST flow       bist_flow
+bist_hold_slow                0 ns or more, 5 % derate           FIGURE_PENDING    slow corner              BIST flow       bist_flow
+bist_setup_fast               0 ns or more, 5 % derate           FIGURE_PENDING    fast corner              BIST flow       bist_flow
+bist_hold_fast                0 ns or more, 5 % derate           FIGURE_PENDING    fast corner              BIST flow       bist_flow
+sense_split (project)         48 mV or more                      17.3 mV, open     ss_cold, sample 2        extracted core  march_rows
+wordline_overshoot (project)  100 mV or less                     156.7 mV, open    ss_cold, sample 1        extracted core  march_rows
+precharge_gap (project)       200 ps or more                     418.5 ps          ff_hot, sample 1         extracted core  march_rows
+sense_offset (project)        8 mV or less, sigma of 30 samples  9.27 mV, open     tt                       schematic       sense_offset
+============================  =================================  ================  =======================  ==============  =============
+
+Five rows are open. At ss_cold the read wordline and the dummy wordline are
+still rising when SAE fires, because the read pull-up has about 0.15 V of
+overdrive there and the dummy wordline rises about 0.5 ns later. The replica
+then reads up to 42.7 mV below the selected wordline, and the smallest split
+at SAE is 17.3 mV, 2.2 offset sigmas at ss_cold against the six sigmas of
+the sense_split row (Husla design failures, section 26). The offset sigma of
+the sense amplifier is 9.27 mV at tt on floating bitlines, 7.92 mV at
+ss_cold and 7.96 mV at sf_cold (section 27 of the same). The supply current
+and the wordline overshoot are discussed in section 5. All bits are read
+correctly at all five corners.
+
+The sign-off also planted one fault in each configuration, and both were
+caught as the table below shows.
+
+=========================================  ===============================  ==============================
+Fault                                      Caught by                        Figure
+=========================================  ===============================  ==============================
+Bitcell pull-up widened                    write_margin                     102.2 mV at sf_cold, sample 12
+Main clamp's TRIM wires swapped in layout  wordline_trim of the core alone  59.4 mV at ff_hot
+=========================================  ===============================  ==============================
+
+.. figure:: butterfly.png
+
+   Read butterfly of one cell on the trimmed read wordline at tt (code 4,
+   wordline 0.790 V) and at fs_hot (code 5, wordline 0.975 V at 1.32 V and
+   125 C), from the schematics of the bitcell, driver and clamp with
+   nominal devices. The squares are the largest in each lobe, and the
+   smaller side is the read SNM. The curves come from snm runs of
+   ``signoff sim signoff/husla.toml snm --corner tt --samples 0`` and the
+   same at fs_hot, on the cells of commit 6315074, and are drawn by
+   ``doc/plot_butterfly.py``. These runs are not part of the sign-off.
+
+With nominal devices the read SNM is 391 mV at tt and 301 mV at fs_hot. The
+read_snm row takes the mean minus three sigma of 30 mismatch samples, 268.3
+mV at fs_hot.
+
+8 Model
+-------
+
+The Python model is not built yet. It will give the read SNM, the write
+margin and the access time against the trim code, the supply and the
+temperature, and the read-failure probability per bit at 1.08 V that the
+read_failure_stretch row judges. Its access time must lie within 15 % of
+that of the extracted array (model_access row). The table below will hold
+its figures.
+
+==========================================  ==============  ==============
+Figure                                      Condition       Value
+==========================================  ==============  ==============
+Read SNM against trim code                  FIGURE_PENDING  FIGURE_PENDING
+Write margin against trim code              FIGURE_PENDING  FIGURE_PENDING
+Access time against supply and temperature  FIGURE_PENDING  FIGURE_PENDING
+Access time against the extracted array     FIGURE_PENDING  FIGURE_PENDING
+Read-failure probability per bit at 1.08 V  FIGURE_PENDING  FIGURE_PENDING
+==========================================  ==============  ==============
+
+.. figure:: model_access.png
+
+   Access time against supply and temperature from the model, drawn by
+   ``make model-sweep``. FIGURE_PENDING
+
+9 BIST
+------
+
+The BIST is not built yet. It will run the checkerboard and the inverse
+checkerboard on the macro and report DONE at the end of the test and PASS
+when no word read back wrong. Its rows are judged on the macro model in
+logic simulation and on its own layout flow at the flow's slow and fast
+corners. The table below will hold its figures.
+
+====================================  ==============
+Figure                                Value
+====================================  ==============
+Checkerboard and inverse, failures    FIGURE_PENDING
+DONE and PASS at the end of the test  FIGURE_PENDING
+Unknown outputs after reset           FIGURE_PENDING
+Route violations                      FIGURE_PENDING
+Setup and hold slack, slow corner     FIGURE_PENDING
+Setup and hold slack, fast corner     FIGURE_PENDING
+====================================  ==============
+
+10 Layout
+---------
+
+The core is drawn under the kit's logic rules by one Magic Tcl script
+(``layout/husla_core.tcl``) with no router. The bitcell (1.70 x 3.40 um)
+carries its own substrate tie and Metal2 VSS shields at its edges, and is
+mirrored into the array. The 16 drivers sit on the row pitch at the array's
+left edge with their read pull-ups in one n-well tied to VCL. The main and
+replica clamp segments are interleaved, and the bleed mirrors with the IREF
+diode form one matched group with dummies at its ends. The table below gives
+the figures of the drawn core. The area is reported and bound by no row.
+
+=======================================================  ======================================================
+Figure                                                   Value
+=======================================================  ======================================================
+Core area                                                12528 um2, 81.5 x 153.8 um
+DRC in the kit's deck                                    no violation (antenna rules not run)
+LVS                                                      1959 devices and 59 ports match
+Largest distance from N+ outside a well to a tie (LU.b)  15.69 um, limit 20 um
+Wide-metal spacing violations                            none
+Extracted bitline wiring                                 20.0 to 20.8 fF, 14.7 fF of it to the shields
+Extracted wordline wiring                                4.81 to 4.85 fF (dummy wordline 11.5 fF with 18 gates)
+Extracted VCL and replica VCL wiring                     183 and 146 fF
+=======================================================  ======================================================
+
+The area, DRC, LVS and extraction come from the core's configuration in the
+sign-off of commit 6315074. The LU.b and wide-metal figures come from the
+project's rule script (``make rules``) run on the GDS of that sign-off.
+
+.. figure:: husla_core.png
+
+   The drawn core (array top right, drivers at its left edge, clamp,
+   replica and bleed below), rendered with KLayout by
+   ``doc/plot_layout.py`` from the GDS of commit 1889b53. The replica row
+   and the VREP resistor were redrawn later with 18 dummy gates (Husla
+   design failures, section 22), and the picture does not show that change.
+
+11 Benches and run time
+-----------------------
+
+Macro runs start from the standby operating point with each cell and output
+latch in a defined state and the mode registers sampled low. The whole-macro
+decks are solved with KLU at reltol 1e-3 with the time step held to 0.2 ns,
+and the core's configuration puts a 1 Tohm shunt on each node (Husla design
+failures, sections 24 and 29). On one tt march_rows deck, reltol 1e-3 with
+the step held to 1 ns read the same bits as reltol 1e-4, with an access of
+3.71 against 3.68 ns, a replica gap of 4.7 against 4.9 mV, a split of 731
+against 755 mV, an overshoot of 48.8 against 54.8 mV and a precharge gap of
+549 against 564 ps.
+
+``make main`` runs the checkerboard on all 256 bits at tt, ``make test`` the
+tests of the project's scripts, ``make BENCH CORNER=NAME`` one bench at one
+corner, and ``make signoff`` both configurations as CI runs them.
+``make plots`` draws the figures of sections 4, 7 and 10.
+
+The table below gives the runs of each bench in the sign-off of commit
+6315074 and their time, read from the file times of the run folders. Each
+ngspice run used one thread, and 8 ran in parallel on 8 cores. The time of a
+run is therefore about its CPU time.
+
+=============  =================================================  ==========================  ======================  =========
+Bench          Rows                                               Runs                        Time a run (min)        Sum (min)
+=============  =================================================  ==========================  ======================  =========
+march_full     checkerboard_all_bits                              tt                          9.1                     9.1
+march_inverse  inverse_all_bits                                   tt                          9.3                     9.3
+march_rows     checkerboard_rows, access_time, replica_tracking,  5 corners x 2 samples       3.9 to 7.1, median 4.5  47.0
+               sense_split, wordline_overshoot, precharge_gap
+trim           wordline_trim, wordline_range                      5 corners x 3 temperatures  0.8 to 2.1, median 1.3  19.7
+snm            read_snm, read_snm_stretch                         5 corners x 30              0.08 to 0.15            17.6
+write_margin   write_margin                                       5 corners x 30              under 0.01              0.7
+power          supply_current                                     tt                          3.8                     3.8
+standby        standby_current                                    ff_hot                      1.6                     1.6
+sense_offset   sense_offset                                       3 corners x 30              0.28 to 0.41            28.3
+core_trim      wordline_trim of the core                          3 corners                   0.6                     1.8
+bitcell fault  write_margin on the patched copy                   5 corners x 30              under 0.01              0.8
+layout fault   wordline_trim of the core on the redrawn GDS       3 corners                   0.6                     1.9
+=============  =================================================  ==========================  ======================  =========
+
+The runs add up to about 142 minutes. CI took 20.5 minutes of wall time on 8
+cores, of which the spec check of the macro took 17.4 minutes. On 2 cores
+the same runs are estimated at about 74 minutes (142 / 2, with about 3
+minutes of tests, layout, DRC and LVS). A clean-clone CI run of the earlier
+commit 6e25e8b held to 2 cores took 72 minutes. It ran the macro decks with
+a 1 ns step and stopped early on one ff_hot sample, and it does not give the
+time of the present CI.
+
+12 Recorded runs
+----------------
+
+The runs below are too long for CI and are kept as make targets. Each was
+run once on the extracted core of commit 6e25e8b.
+
+``make trim-mismatch`` runs the trim bench at tt, 27 C and 1.2 V with 30
+mismatch samples. The table below gives the mean and sigma of its figures.
+
+=====================================================  =======  =======  ==============
+Figure                                                 Mean     Sigma    Mean + 3 sigma
+=====================================================  =======  =======  ==============
+Trimmed wordline against 0.78 V (wl_error_mv)          9.42 mV  1.03 mV  12.5 mV
+VREP pin against the trimmed wordline (replica_dc_mv)  1.15 mV  1.10 mV  4.45 mV
+=====================================================  =======  =======  ==============
+
+``make standby-mismatch`` runs the standby bench at ff_hot with 10 mismatch
+samples. With CLK running the standby current has a mean of 7.93 uA and a
+sigma of 0.043 uA, which gives 8.05 uA at mean plus 3 sigma.
+
+``make crossings`` runs the shortest bench of each block (snm, write_margin,
+sense_offset, trim and march_rows, two mismatch samples each) at the
+crossings of the ranges, and a trim sweep at tt over supply and temperature
+(section 4). Husla corner crossings keeps its table with the commands. Each
+case read all bits, and the rows that miss at the crossings are those open
+at ss_cold.
+
+13 Open items
+-------------
+
+The pending list of the sign-off holds the items below. The design review is
+kept in Husla design review and the failures met on the way in Husla design
+failures.
+
+==================  =================================================================================
+Item                State
+==================  =================================================================================
+supply_current      137.5 uA at tt against 130 uA (section 5)
+sense_offset        9.27 mV sigma at tt against 8 mV. A larger input pair meets it only for 10 uA
+                    more supply current.
+sense_split         17.3 mV at ss_cold against 48 mV (section 7)
+replica_tracking    42.7 mV at ss_cold against 15 mV (section 7)
+wordline_overshoot  156.7 mV at ss_cold on the first read after a long standby against 100 mV
+Model               not built, with its row model_access, the stretch row read_failure_stretch and
+                    the second planted circuit fault, which must move a figure of the model
+BIST                not built, with its bench, reset test, flow and the planted logic fault
+CI time             20.5 minutes on 8 cores. About 74 minutes on 2 cores, estimated from the summed
+                    run times, and the model, BIST and their faults must still fit under 100 minutes.
+==================  =================================================================================
