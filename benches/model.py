@@ -13,9 +13,8 @@ FAILURE_VDD = 1.08
 READ_WORD   = 0
 READ_LOWEST = 0.55    # of VDD, bottom of the alpha-power fit
 
-# The nominal ss_cold read found no operating point with VCL hinted 50 mV
-# below VDD, and converged in 142 s of CPU with 100 mV. The bitline run
-# takes the same hint.
+# The bitline run found its operating point at ss_cold with VCL hinted
+# 100 mV below VDD.
 STANDBY_DROP = 0.10
 
 
@@ -73,8 +72,7 @@ def array_read(session, code):
     """One read of word 0 straight out of standby on the whole macro."""
     preload = {READ_WORD: macro.checker(READ_WORD)}
     cycles = [Cycle("standby"), Cycle("read", READ_WORD)]
-    time, vectors = macro.run(session, "model_array_read", cycles, code, preload=preload,
-                              standby_drop=STANDBY_DROP)
+    time, vectors = macro.run(session, "model_array_read", cycles, code, preload=preload, warm=True)
     errors, access = macro.score_reads(time, vectors, cycles, {1: preload[READ_WORD]}, session.vdd)
     if errors:
         raise SimulationError(f"the array read returned {errors} wrong bits")

@@ -342,47 +342,109 @@ mV at fs_hot.
 8 Model
 -------
 
-The Python model is not built yet. It will give the read SNM, the write
-margin and the access time against the trim code, the supply and the
-temperature, and the read-failure probability per bit at 1.08 V that the
-read_failure_stretch row judges. Its access time must lie within 15 % of
-that of the extracted array (model_access row). The table below will hold
-its figures.
+The Python model (``husla/model.py``, numpy and scipy) gives the read SNM,
+the write margin and the access time against the trim code, the supply and
+the temperature, and the read-failure probability per bit. Each quantity is
+one short function. Its parameters come from block runs that the model
+bench makes at the corner of its row, listed in the table below.
 
-==========================================  ==============  ==============
-Figure                                      Condition       Value
-==========================================  ==============  ==============
-Read SNM against trim code                  FIGURE_PENDING  FIGURE_PENDING
-Write margin against trim code              FIGURE_PENDING  FIGURE_PENDING
-Access time against supply and temperature  FIGURE_PENDING  FIGURE_PENDING
-Access time against the extracted array     FIGURE_PENDING  FIGURE_PENDING
-Read-failure probability per bit at 1.08 V  FIGURE_PENDING  FIGURE_PENDING
-==========================================  ==============  ==============
+======================================  ================================================  =====================================
+Parameter                               Block run                                         Equation it feeds
+======================================  ================================================  =====================================
+Clamp VT, slope factor, specific        husla_clamp with the replica, 8 codes at 2, 4     EKV interpolation, |VGS| against
+current                                 and 8 uA of reference (24 points)                 width and current
+Read current against wordline           husla_bitcell, wordline swept from 0 to VDD,      alpha-power law, from 0.55 VDD up
+                                        bitlines held at VDD
+Read SNM against read current           butterflies at 0.55, 0.65, 0.75 and 0.85 VDD     SNM falls in proportion to the
+                                                                                          read current
+SNM sigma                               butterflies with each device's threshold moved    root sum of squares with the kit's
+                                        by its own sigma                                  Pelgrom coefficients
+Write margin                            the write_margin bench's deck, nominal cell       taken as run (full-swing wordline)
+Bitline capacitance                     extracted core, BL0 with its column and BL1       split = read current x time / C
+                                        with its precharge, under a 20 uA draw
+Sense offset sigma, SAE to Q delay      16 husla_sense_amp on one SAE driver, floating    t = t0 + tau ln(split_ref / split)
+                                        bitlines, each device's threshold moved
+CLK to wordline and CLK to SAE          control, decoder, clamp, replica, drivers and     access = CLK to SAE + sense delay
+                                        a row of real cells, first read after standby
+======================================  ================================================  =====================================
+
+The clamp follows the EKV interpolation of Enz, Krummenacher and Vittoz, "An
+analytical MOS transistor model valid in all regions of operation and
+dedicated to low-voltage and low-current applications" (1995), section 3.
+The read current follows the alpha-power law of Sakurai and Newton,
+"Alpha-power law MOSFET model and its applications to CMOS inverter delay
+and other formulas" (1990), section II. The threshold sigmas follow
+Pelgrom, Duinmaijer and Welbers, "Matching properties of MOS transistors"
+(1989), section III, with the kit's coefficients of 3.9 mV um (NMOS) and
+2.2 mV um (PMOS), read from the kit's mismatch library. The read-failure
+probability is the Gaussian tail of both SNM lobes below zero, plus the
+tail of the bitline split at SAE below the sense offset, with the split's
+sigma from the access device's threshold.
+
+The model bench ``model`` runs the block runs at its corner, the same runs
+again at 1.08 V for the failure probability where the corner's supply
+differs, and one read of word 0 on the whole macro with the extracted core
+straight out of standby. It prints the model's figures, the access time of
+that read and the model's error against it. The table below gives its
+figures at each corner.
+
+MODEL_TABLE
+
+The access time is set by the SAE delay chain and the sense amplifier's
+regeneration, because the chain tracks gate delay and not cell current.
+The block runs of the control path and the sense amplifier therefore carry
+the model's access time, and the cell current enters only through the
+logarithm of the split. The model's mean minus three sigma of the read SNM
+was checked once against the 30-sample snm runs of the sign-off of commit
+6315074, as the table below shows.
+
+SNM_CHECK
+
+``make model-sweep`` runs the model's block runs at tt on a grid of 1.08,
+1.2 and 1.32 V and -40, 27 and 125 C, without the array read, and writes
+``doc/model_sweep.rst`` with the figures on each code and the plot below
+(``doc/plot_model.py``). These runs are not part of the sign-off.
 
 .. figure:: model_access.png
 
-   Access time against supply and temperature from the model, drawn by
-   ``make model-sweep``. FIGURE_PENDING
+   Read access time of the model at tt on the production code, against
+   supply at -40, 27 and 125 C, from ``make model-sweep``.
+
+.. include:: model_sweep.rst
 
 9 BIST
 ------
 
-The BIST is not built yet. It will run the checkerboard and the inverse
-checkerboard on the macro and report DONE at the end of the test and PASS
-when no word read back wrong. Its rows are judged on the macro model in
-logic simulation and on its own layout flow at the flow's slow and fast
-corners. The table below will hold its figures.
+The BIST (``rtl/husla_bist.sv``) runs on the macro's CLK. After reset it
+holds CS low for two cycles, writes the checkerboard to all 16 words, reads
+and compares them, writes the inverse, reads and compares, and then raises
+DONE with PASS or FAIL. CS and WE come from rising-edge registers a cycle
+ahead of their access, so they meet the falling edge that samples them. A
+and D come from falling-edge registers, half a cycle ahead of the access
+edge and held half a cycle after it. Q is compared at the rising edge after
+the read. The test takes 71 cycles after reset.
 
-====================================  ==============
-Figure                                Value
-====================================  ==============
-Checkerboard and inverse, failures    FIGURE_PENDING
-DONE and PASS at the end of the test  FIGURE_PENDING
-Unknown outputs after reset           FIGURE_PENDING
-Route violations                      FIGURE_PENDING
-Setup and hold slack, slow corner     FIGURE_PENDING
-Setup and hold slack, fast corner     FIGURE_PENDING
-====================================  ==============
+The behavioural model ``rtl/husla_macro.v`` has the pins and timing of
+section 3 and is a view for users too. It checks the setup and hold of CS,
+WE, A and D and turns a violated word or Q unknown. Its memory starts
+unknown, and Q is unknown from 2 ns to 8 ns after a read edge. The windows
+it checks (1 ns of setup for CS, WE, A and D, 0.3 ns of hold for CS and WE,
+1 ns for A, 2 ns for D) are budgets of the model, not characterised from
+the transistors.
+
+The bench ``bist`` runs the BIST against the model in Icarus three times:
+on the clean model (PASS expected), with bit 5 of word 9 stuck at 0 and
+with address bit A0 stuck at 1 (FAIL expected), each fault a patch applied
+to a copy of the model. It also runs the model's own timing test and a
+reset test that samples every BIST output in every cycle after reset. The
+bench ``bist_flow`` runs the kit's stock OpenROAD flow on the BIST at
+50 MHz with the slow and fast Liberty corners and a 5 % derate
+(``flow/bist_flow.py``) and reads the route violations and the setup and
+hold slack at each corner. The checkerboard catches address faults that mix
+even and odd words (A0) only. Both corners are timed on one extraction of
+the routed block. The table below gives their figures.
+
+BIST_TABLE
 
 10 Layout
 ---------

@@ -362,11 +362,14 @@ core does, and its 24 points fit the EKV law within 0.3 mV at tt.
 The model bench's read of the extracted array at ss_cold, on nominal
 devices, stopped at its operating point with "timestep too small" at node
 IREF. march_rows had passed there on both of its mismatch samples with the
-same hint of VCL 50 mV below VDD. With VCL and the replica's clamp node
-hinted 100 mV below VDD the same deck converged in 142 s of CPU. A 1 Tohm
-shunt did not help, and the Sparse solver converged in 638 s. The model's
-read now hints VCL 100 mV below VDD at every corner. The other macro
-benches keep 50 mV.
+same hint of VCL 50 mV below VDD. On code 4 a hint 100 mV below VDD
+converged, and on code 2 it failed again. A 1 Tohm shunt, IREF hints of
+0.75 and 0.85 V, more gmin and source steps and two settings of the
+pseudo-transient start (.optran) all failed, and the Sparse solver
+converged in 638 s of CPU. The same deck at 27 C found its operating point
+in 12 s, and started from those node voltages the -40 C deck converged.
+The model's array read now takes its nodesets from its own operating point
+at 27 C. The other macro benches keep the hints.
 
 32 Bitline start state lost at ss_cold
 --------------------------------------
@@ -409,3 +412,26 @@ at the pull-down width (0.60 um) fails the row with a clear margin, and it
 is the planted fault. The second circuit fault is a clock gate enable tied
 to VDD in the control block, which the standby bench reads as 34.2 uA at
 ff_hot.
+
+36 A read after a write starts on a weak clamp at ss_cold
+--------------------------------------------------------
+
+The replica gap and the smallest split of march_rows at ss_cold come from
+the reads that follow a write. In the CI deck of commit 6315074 (ss_cold,
+sample 2), rerun here with VCL, the replica's clamp node and the strobes
+saved, the reads after a read raise the wordline to 95 % of its level 2.7 to
+2.9 ns after CLK and leave 52 to 82 mV of split at SAE. The reads after a
+write take 5.9 ns to reach 95 %, leave 18 to 21 mV and put the dummy
+wordline 41 mV below the selected one at SAE (0.540 against 0.581 V). During
+the write cycles RDE is low, so the clamp gate line GC is held at VDD. When
+RDE rises half a cycle before the read, GC is pulled down to VCL through a
+PMOS pass, whose overdrive falls as GC nears VCL at ss and -40 C. Saved in
+the same rerun, GC was still 28 mV above VCL at the read's clock edge and 22
+mV above it at SAE, and the replica's gate line 31 and 50 mV above its clamp
+node, while in the reads that follow a read both gate lines sit within 3 mV
+of their clamp nodes. The clamps are then partly off when the wordlines draw
+their charge, so VCL falls to 0.584 V and the replica's clamp node to 0.558
+V at SAE, against 0.618 and 0.611 V in the reads that follow a read. A pass
+that pulls GC fully low (an NMOS beside the PMOS) or a clamp gate held at
+VCL through the write cycles is a change of the drawn core, and is not made
+yet.

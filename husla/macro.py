@@ -341,14 +341,52 @@ def flat_core(session):
     return CoreNets(session.netlist.read_text())
 
 
+def operating_point(path):
+    """Node voltages of an ASCII operating-point raw file, device nodes left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{path} was not written")
+    lines = path.read_text().splitlines()
+    try:
+        count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+        start = lines.index("Variables:") + 1
+        names = [lines[start + index].split()[1] for index in range(count)]
+        values_at = lines.index("Values:") + 1
+        values = [float(line.split()[-1]) for line in lines[values_at:values_at + count]]
+    except (StopIteration, ValueError, IndexError) as error:
+        raise SimulationError(f"{path} is garbled") from error
+    if len(values) != count:
+        raise SimulationError(f"{path} holds {len(values)} values for {count} variables")
+    return {name[2:-1]: value for name, value in zip(names, values)
+            if name.startswith("v(") and "#" not in name}
+
+
+def warm_start(session, name, text, vdd):
+    """Nodesets for TEXT from its own operating point at 27 C.
+
+    At -40 C the standby operating point of the nominal macro failed in
+    every stepping method for some trim codes, while at 27 C it converged
+    in seconds. Started from the 27 C voltages it converged at -40 C too.
+    """
+    body = text[:text.index(".control")] + f".control\nop\nset filetype=ascii\nwrite {name}.raw\n.endc"
+    session.run(name, body, temp=TRIM_TEMP, vdd=vdd, include=INCLUDES)
+    voltages = operating_point(session.folder / f"{name}.raw")
+    pairs = [f"v({node})={volts:.5g}" for node, volts in voltages.items()]
+    return "\n".join(".nodeset " + " ".join(pairs[index:index + 50]) for index in range(0, len(pairs), 50))
+
+
 def run(session, name, cycles, code, preload=None, probes=(), temp=None, vdd=None,
-        stop=None, held=None, vrep_start=None, standby_drop=STANDBY_DROP):
+        stop=None, held=None, vrep_start=None, standby_drop=STANDBY_DROP, warm=False):
+    """A whole-macro run. WARM starts it from its own operating point at 27 C."""
     supply = session.vdd if vdd is None else vdd
     if stop is None:
         stop = rise(len(cycles) - 1) + CYCLE - 0.5e-9
     text, saved = deck(cycles, supply, stop, code=code, preload=preload, probes=probes,
                        held=held, vrep_start=vrep_start, flat=flat_core(session),
                        standby_drop=standby_drop)
+    if warm:
+        hint = next(line for line in text.splitlines() if line.startswith(".nodeset"))
+        text = text.replace(hint, warm_start(session, f"{name}_warm", text, supply))
     results = session.run(name, text, temp=temp, vdd=vdd, include=INCLUDES)
     if results.get("done") != 1:
         raise SimulationError(f"{name} did not finish")

@@ -389,3 +389,40 @@ def test_pwl_times_stay_increasing_for_late_steps():
     times = [float(value) for value in text[4:-1].split()[0::2]]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     assert times[2] - times[1] == pytest.approx(macro.EDGE, rel=1e-6)
+
+
+# operating point raw file
+RAW = """Title: * deck
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+	0	v(vdd)	voltage
+	1	v(xmacro.xcore.vcl)	voltage
+	2	v(xmacro.x1#dnode)	voltage
+	3	i(vdd)	current
+Values:
+ 0	1.080000000000000e+00
+	9.800000000000000e-01
+	5.000000000000000e-01
+	-4.000000000000000e-06
+"""
+
+
+def test_operating_point_reads_node_voltages(tmp_path):
+    path = tmp_path / "op.raw"
+    path.write_text(RAW)
+    assert macro.operating_point(path) == {"vdd": pytest.approx(1.08), "xmacro.xcore.vcl": pytest.approx(0.98)}
+
+
+def test_operating_point_missing_or_garbled(tmp_path):
+    with pytest.raises(SimulationError):
+        macro.operating_point(tmp_path / "none.raw")
+    path = tmp_path / "short.raw"
+    path.write_text(RAW.rsplit("\n", 3)[0] + "\n")
+    with pytest.raises(SimulationError):
+        macro.operating_point(path)
+    path.write_text(RAW.replace("9.800000000000000e-01", "nine"))
+    with pytest.raises(SimulationError):
+        macro.operating_point(path)
