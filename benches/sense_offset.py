@@ -7,6 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from husla.model_runs import level
 from husla.ngspice import Session, SimulationError, figure
 
 RANGE        = 0.080     # V, nominal split drawn either side of zero
@@ -189,14 +190,6 @@ while step < {total}
 end
 .endc
 """
-
-
-def level(value, vdd):
-    if value > 0.8 * vdd:
-        return 1
-    if -0.05 * vdd < value < 0.2 * vdd:
-        return 0
-    return None
 
 
 def split_of(point, vdd):

@@ -11,7 +11,7 @@ import matplotlib.pyplot as plt
 import numpy as np
 from matplotlib.patches import Rectangle
 
-from husla.snm import DEADBAND, GRID, lobes
+from husla.snm import DEADBAND, GRID, lobes, read_columns
 
 CURVES = "snm_curves.txt"
 
@@ -19,21 +19,9 @@ CURVES = "snm_curves.txt"
 def read_curves(folder):
     """Sweep, QB and Q columns of an snm run folder's butterfly file."""
     path = Path(folder) / CURVES
-    rows = []
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        fields = line.split()
-        if not fields:
-            continue
-        try:
-            values = [float(field) for field in fields]
-        except ValueError as error:
-            raise ValueError(f"{path}:{number}: garbled line '{line.strip()}'") from error
-        if len(values) != 4 or not np.all(np.isfinite(values)):
-            raise ValueError(f"{path}:{number}: expected four finite columns")
-        rows.append(values)
-    if len(rows) < 3:
+    data = read_columns(path, 4)
+    if len(data) < 3:
         raise ValueError(f"{path} holds fewer than three samples")
-    data = np.array(rows)
 
     # ngspice repeats the sweep before each vector
     if not np.array_equal(data[:, 0], data[:, 2]):

@@ -96,39 +96,18 @@ def clamp_widths(netlist_text):
 # clamp
 # ============================================================================
 
-CLAMP_DECK = """
-.param b0=0 b1=0 b2=0 reference=4e-6
-VDD  vdd  0 {vdd}
-VDDC vddc 0 {vdd}
-VSS  vss  0 0
-IREF vdd  iref {reference}
-VT0  t0s  0 {b0 * vdd}
-VT1  t1s  0 {b1 * vdd}
-VT2  t2s  0 {b2 * vdd}
-RT0  t0s  trim0 1k
-RT1  t1s  trim1 1k
-RT2  t2s  trim2 1k
-VRDE rdes 0 {vdd}
-RRDE rdes rde 1k
-VRD  rds  0 {vdd}
-RRD  rds  rd  1k
-VWR  wrs  0 0
-RWR  wrs  wr  1k
-VRS  rss  0 0
-RRS  rss  rs_n 1k
-XCLAMP vcl trim0 trim1 trim2 rde iref vddc vss husla_clamp
-XDRV   rs_n rd wr wl vcl vdd vss husla_wl_driver
-XCELL  vdd vdd wl vdd vss husla_bitcell
-VWLEN wlens 0 {vdd}
-RWLEN wlens wlen 1k
-XREP   vrep trim0 trim1 trim2 rde wlen iref vdd vss husla_replica
-CVREP  vrep 0 2p
-"""
+# the read wordline circuit, the main clamp on a supply of its own
+CLAMP_DECK = (wordline.SOURCES.replace(".param b0=0 b1=0 b2=0", ".param b0=0 b1=0 b2=0 reference=4e-6")
+              .replace("IREF vdd  iref 4u", "IREF vdd  iref {reference}\nVDDC vddc 0 {vdd}")
+              + wordline.CIRCUIT.replace("iref vdd vss husla_clamp", "iref vddc vss husla_clamp")
+              + "XCELL vdd vdd wl vdd vss husla_bitcell\n")
 
 
 def clamp_points(session, vdd=None):
     """|VGS| and current of the clamp at every code and three references."""
     supply = session.vdd if vdd is None else vdd
+    if "{reference}" not in CLAMP_DECK or "vddc vss husla_clamp" not in CLAMP_DECK:
+        raise SimulationError("the read wordline circuit no longer has the lines the clamp run changes")
     control = [".control"]
     for step, iref in enumerate(IREF_STEPS):
         for code in range(8):

@@ -74,8 +74,8 @@ def snm(x1, y1, x2, y2):
     return min(lobes(x1, y1, x2, y2))
 
 
-def read_wrdata(path):
-    """Both columns of a two-column ngspice wrdata file."""
+def read_columns(path, count):
+    """Every row of an ngspice wrdata file of COUNT columns, as an array."""
     rows = []
     for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
         fields = line.split()
@@ -85,10 +85,15 @@ def read_wrdata(path):
             values = [float(field) for field in fields]
         except ValueError as error:
             raise ValueError(f"{path}:{number}: garbled line '{line.strip()}'") from error
-        if len(values) != 2 or not np.all(np.isfinite(values)):
-            raise ValueError(f"{path}:{number}: expected two finite columns")
+        if len(values) != count or not np.all(np.isfinite(values)):
+            raise ValueError(f"{path}:{number}: expected {count} finite columns")
         rows.append(values)
     if not rows:
         raise ValueError(f"{path} holds no samples")
-    data = np.array(rows)
+    return np.array(rows)
+
+
+def read_wrdata(path):
+    """Both columns of a two-column ngspice wrdata file."""
+    data = read_columns(path, 2)
     return data[:, 0], data[:, 1]
