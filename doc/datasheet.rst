@@ -154,7 +154,7 @@ A hold after the rising edge             5           ns    bench drive, not simu
 D hold after the rising edge of a write  2           ns    deck of the control block alone, latch closing at 0.8 to 1.3 ns
                                                            (nominal devices at tt, ss at 1.08 V and -40 C, ff at 1.32 V and
                                                            125 C)
-Access time, CLK to Q                    2.76  5.79  ns    march_rows, extracted core, sign-off of commit 6315074 (ff_hot
+Access time, CLK to Q                    2.76  5.79  ns    march_rows, extracted core, sign-off of commit 3b7692c (ff_hot
                                                            sample 2 and ss_cold sample 1), limit 8 ns
 =======================================  ====  ====  ====  ================================================================
 
@@ -222,9 +222,9 @@ each pair.
 ================================  ======  ========  ======  =====================================================
 Figure                            Corner  Value     Limit   Run
 ================================  ======  ========  ======  =====================================================
-Supply current, write and read    tt      137.5 uA  130 uA  power, sign-off of commit 6315074, open
-Standby current, CLK running      ff_hot  7.72 uA   10 uA   standby, sign-off of commit 6315074
-Standby current, CLK stopped low  ff_hot  6.27 uA           standby, sign-off of commit 6315074
+Supply current, write and read    tt      137.5 uA  130 uA  power, sign-off of commit 3b7692c, open
+Standby current, CLK running      ff_hot  7.72 uA   10 uA   standby, sign-off of commit 3b7692c
+Standby current, CLK stopped low  ff_hot  6.27 uA           standby, sign-off of commit 3b7692c
 Standby current, mean + 3 sigma   ff_hot  8.05 uA   10 uA   ``make standby-mismatch``, 10 samples, commit 6e25e8b
 ================================  ======  ========  ======  =====================================================
 
@@ -264,13 +264,14 @@ kept in Husla corner crossings, section 1.
 
 The table below gives every row of the specification and the project's rows,
 with the worst figure over the corners and mismatch samples that the row
-names. The figures come from the sign-off of commit 6315074, and Run names
-the bench that made each one. That sign-off closed SIGNOFF OPEN for the
-macro, with each failing row on the pending list, and SIGNOFF PASS for the
-drawn core. In the View column, extracted core means the bench simulated the
-core's extracted netlist (wiring capacitance, no wire resistance) with the
-schematic periphery, and schematic means a block's own schematic. The model
-and BIST rows are not built yet.
+names. The figures come from the sign-off that CI made on a clean clone of
+commit 3b7692c, and Run names the bench that made each one. That sign-off
+closed SIGNOFF OPEN for the macro, with each failing row on the pending
+list, and SIGNOFF PASS for the drawn core. In the View column, extracted
+core means the bench simulated the core's extracted netlist (wiring
+capacitance, no wire resistance) with the schematic periphery, schematic
+means a block's own schematic, model a figure of the Python model (section
+8), logic a simulation in Icarus and BIST flow the routed BIST (section 9).
 
 ============================  =================================  ================  =======================  ==============  =============
 Row                           Limit                              Result            Worst at                 View            Run
@@ -288,15 +289,15 @@ wordline_trim, core alone     within 30 mV of 0.78 V at 27 C     9.3 mV         
 wordline_range                0.66 to 0.93 V, -40 to 125 C       0.744 to 0.856 V  ss_cold, -40 and 125 C   extracted core  trim
 supply_current                130 uA or less                     137.5 uA, open    tt                       extracted core  power
 standby_current               10 uA or less                      7.72 uA           ff_hot                   extracted core  standby
-model_access                  within 15 %                        FIGURE_PENDING    FIGURE_PENDING           model           model
-read_failure_stretch          below 1e-6 a bit at 1.08 V         FIGURE_PENDING    FIGURE_PENDING           model           model
-bist_bench                    0 failures                         FIGURE_PENDING    tt                       model           bist
-bist_reset                    0 unknown outputs after reset      FIGURE_PENDING    tt                       model           bist
-bist_route                    0 violations                       FIGURE_PENDING    tt                       BIST flow       bist_flow
-bist_setup_slow               0 ns or more, 5 % derate           FIGURE_PENDING    slow corner              BIST flow       bist_flow
-bist_hold_slow                0 ns or more, 5 % derate           FIGURE_PENDING    slow corner              BIST flow       bist_flow
-bist_setup_fast               0 ns or more, 5 % derate           FIGURE_PENDING    fast corner              BIST flow       bist_flow
-bist_hold_fast                0 ns or more, 5 % derate           FIGURE_PENDING    fast corner              BIST flow       bist_flow
+model_access                  within 15 %                        1.55 %            sf_cold                  model           model
+read_failure_stretch          below 1e-6 a bit at 1.08 V         9.6e-4, missed    ss_cold                  model           model
+bist_bench                    0 failures                         0                 tt                       logic           bist
+bist_reset                    0 unknown outputs after reset      0                 tt                       logic           bist
+bist_route                    0 violations                       0                 tt                       BIST flow       bist_flow
+bist_setup_slow               0 ns or more, 5 % derate           7.336 ns          slow corner              BIST flow       bist_flow
+bist_hold_slow                0 ns or more, 5 % derate           0.343 ns          slow corner              BIST flow       bist_flow
+bist_setup_fast               0 ns or more, 5 % derate           8.195 ns          fast corner              BIST flow       bist_flow
+bist_hold_fast                0 ns or more, 5 % derate           0.114 ns          fast corner              BIST flow       bist_flow
 sense_split (project)         48 mV or more                      17.3 mV, open     ss_cold, sample 2        extracted core  march_rows
 wordline_overshoot (project)  100 mV or less                     156.7 mV, open    ss_cold, sample 1        extracted core  march_rows
 precharge_gap (project)       200 ps or more                     418.5 ps          ff_hot, sample 1         extracted core  march_rows
@@ -314,15 +315,23 @@ ss_cold and 7.96 mV at sf_cold (section 27 of the same). The supply current
 and the wordline overshoot are discussed in section 5. All bits are read
 correctly at all five corners.
 
-The sign-off also planted one fault in each configuration, and both were
-caught as the table below shows.
+The sign-off planted four faults, two in circuits, one in the layout and
+one in the logic, and each was caught as the table below shows.
 
-=========================================  ===============================  ==============================
-Fault                                      Caught by                        Figure
-=========================================  ===============================  ==============================
-Bitcell pull-up widened                    write_margin                     102.2 mV at sf_cold, sample 12
-Main clamp's TRIM wires swapped in layout  wordline_trim of the core alone  59.4 mV at ff_hot
-=========================================  ===============================  ==============================
+============================================  ===============================  ==============================
+Fault                                         Caught by                        Figure
+============================================  ===============================  ==============================
+Bitcell pull-ups at the pull-down width       write_margin                     102.2 mV at sf_cold, sample 12
+Address clock gate enable tied to VDD         standby_current                  34.17 uA at ff_hot
+Main clamp's TRIM wires swapped in layout     wordline_trim of the core alone  59.4 mV at ff_hot
+BIST compares inverse pass with plain one     bist_bench                       1 failure
+============================================  ===============================  ==============================
+
+The wide pull-up also moves the model. At tt with nominal devices the model
+bench gives a write margin of 396.3 mV and a read SNM of 393.1 mV on the
+clean cells in the same sign-off, and 248.0 mV and 419.6 mV on a copy of
+commit 3b7692c with the fault's patch applied (``signoff sim`` of the
+model bench at tt, outside CI).
 
 .. figure:: butterfly.png
 
@@ -351,11 +360,11 @@ bench makes at the corner of its row, listed in the table below.
 ======================================  ================================================  =====================================
 Parameter                               Block run                                         Equation it feeds
 ======================================  ================================================  =====================================
-Clamp VT, slope factor, specific        husla_clamp with the replica, 8 codes at 2, 4     EKV interpolation, |VGS| against
+Clamp VT, slope factor, specific        husla_clamp with the replica, 8 codes at 2, 4     EKV interpolation, VGS against
 current                                 and 8 uA of reference (24 points)                 width and current
 Read current against wordline           husla_bitcell, wordline swept from 0 to VDD,      alpha-power law, from 0.55 VDD up
                                         bitlines held at VDD
-Read SNM against read current           butterflies at 0.55, 0.65, 0.75 and 0.85 VDD     SNM falls in proportion to the
+Read SNM against read current           butterflies at 0.55, 0.65, 0.75, 0.85 VDD         SNM falls in proportion to the
                                                                                           read current
 SNM sigma                               butterflies with each device's threshold moved    root sum of squares with the kit's
                                         by its own sigma                                  Pelgrom coefficients
@@ -386,19 +395,50 @@ again at 1.08 V for the failure probability where the corner's supply
 differs, and one read of word 0 on the whole macro with the extracted core
 straight out of standby. It prints the model's figures, the access time of
 that read and the model's error against it. The table below gives its
-figures at each corner.
+figures at each corner from the sign-off of commit 3b7692c (nominal
+devices, the code that production trim picks on the replica block).
 
-MODEL_TABLE
+============================  ======  =======  =======  ======  ======  =======  ======  =======  ======  ========
+Corner                        Code    C BL     WL       Read    SNM     SNM -3s  Write   Model    Array   Error
+                                      (fF)     (V)      (uA)    (mV)    (mV)     (mV)    (ns)     (ns)    (%)
+============================  ======  =======  =======  ======  ======  =======  ======  =======  ======  ========
+tt                            4       29.45    0.790    23.0    393.1   360.7    396.3   3.496    3.495   0.03
+ss_cold                       6       29.63    0.626    2.23    438.3   406.2    279.6   5.653    5.575   1.41
+ff_hot                        1       29.28    0.951    58.1    305.0   272.4    527.6   2.754    2.749   0.19
+sf_cold                       2       29.57    0.632    3.77    437.6   408.8    259.0   4.507    4.438   1.55
+fs_hot                        5       29.35    0.975    55.1    301.9   268.9    548.2   3.206    3.213   0.19
+============================  ======  =======  =======  ======  ======  =======  ======  =======  ======  ========
+
+At 1.08 V the model gives the read-failure probabilities per bit below,
+for the corner's process and temperature. The SNM tail is below 1e-150 at
+every corner, so the failure is the tail of the bitline split at SAE below
+the sense offset. At ss_cold and sf_cold the weakest cell current leaves
+246 and 336 mV of split with a sigma of about a quarter of it, and the
+stretch row's 1e-6 is missed there.
+
+=======  ========  ========  ========  ========  ========
+         tt        ss_cold   ff_hot    sf_cold   fs_hot
+=======  ========  ========  ========  ========  ========
+pfail    8.4e-12   9.6e-4    3.7e-33   5.2e-5    2.5e-32
+=======  ========  ========  ========  ========  ========
 
 The access time is set by the SAE delay chain and the sense amplifier's
 regeneration, because the chain tracks gate delay and not cell current.
 The block runs of the control path and the sense amplifier therefore carry
 the model's access time, and the cell current enters only through the
 logarithm of the split. The model's mean minus three sigma of the read SNM
-was checked once against the 30-sample snm runs of the sign-off of commit
-6315074, as the table below shows.
+was checked once against the 30-sample snm runs of the same sign-off, as
+the table below shows. The two agree within 5.1 mV.
 
-SNM_CHECK
+=======  ================  ==================
+Corner   Model (mV)        30 samples (mV)
+=======  ================  ==================
+tt       360.7             360.7
+ss_cold  406.2             411.3
+ff_hot   272.4             271.5
+sf_cold  408.8             411.2
+fs_hot   268.9             268.3
+=======  ================  ==================
 
 ``make model-sweep`` runs the model's block runs at tt on a grid of 1.08,
 1.2 and 1.32 V and -40, 27 and 125 C, without the array read, and writes
@@ -444,7 +484,22 @@ hold slack at each corner. The checkerboard catches address faults that mix
 even and odd words (A0) only. Both corners are timed on one extraction of
 the routed block. The table below gives their figures.
 
-BIST_TABLE
+=====================================  ======================================
+Figure                                 Value
+=====================================  ======================================
+Runs whose verdict differed            0 of 3 (clean PASS, stuck bit FAIL,
+                                       address fault FAIL)
+Cycles from reset to DONE              71
+Unknown outputs after reset            0
+Route violations                       0
+Setup slack, slow and fast corner      7.336 ns and 8.195 ns
+Hold slack, slow and fast corner       0.343 ns and 0.114 ns
+Flow run time                          1.3 min on 2 threads
+=====================================  ======================================
+
+The figures come from the bist and bist_flow benches of the sign-off of
+commit 3b7692c. The hold slack at the fast corner is the smallest margin of
+the logic.
 
 10 Layout
 ---------
@@ -479,9 +534,8 @@ project's rule script (``make rules``) run on the GDS of that sign-off.
 
    The drawn core (array top right, drivers at its left edge, clamp,
    replica and bleed below), rendered with KLayout by
-   ``doc/plot_layout.py`` from the GDS of commit 1889b53. The replica row
-   and the VREP resistor were redrawn later with 18 dummy gates (Husla
-   design failures, section 22), and the picture does not show that change.
+   ``doc/plot_layout.py`` from the GDS that ``make layout`` draws from
+   commit 30be9ff, the layout of every sign-off since commit 6315074.
 
 11 Benches and run time
 -----------------------
@@ -501,36 +555,45 @@ tests of the project's scripts, ``make BENCH CORNER=NAME`` one bench at one
 corner, and ``make signoff`` both configurations as CI runs them.
 ``make plots`` draws the figures of sections 4, 7 and 10.
 
-The table below gives the runs of each bench in the sign-off of commit
-6315074 and their time, read from the file times of the run folders. Each
-ngspice run used one thread, and 8 ran in parallel on 8 cores. The time of a
-run is therefore about its CPU time.
+The table below gives the runs of each bench in the sign-off that CI made on
+a clean clone of commit 3b7692c, and their time, read from the file times
+of the run folders. Each ngspice run used one thread, and 8 ran in parallel
+on 8 cores. The time of a run is therefore about its CPU time, except for
+the flow, which ran OpenROAD on 2 threads.
 
-=============  =================================================  ==========================  ======================  =========
-Bench          Rows                                               Runs                        Time a run (min)        Sum (min)
-=============  =================================================  ==========================  ======================  =========
-march_full     checkerboard_all_bits                              tt                          9.1                     9.1
-march_inverse  inverse_all_bits                                   tt                          9.3                     9.3
-march_rows     checkerboard_rows, access_time, replica_tracking,  5 corners x 2 samples       3.9 to 7.1, median 4.5  47.0
-               sense_split, wordline_overshoot, precharge_gap
-trim           wordline_trim, wordline_range                      5 corners x 3 temperatures  0.8 to 2.1, median 1.3  19.7
-snm            read_snm, read_snm_stretch                         5 corners x 30              0.08 to 0.15            17.6
-write_margin   write_margin                                       5 corners x 30              under 0.01              0.7
-power          supply_current                                     tt                          3.8                     3.8
-standby        standby_current                                    ff_hot                      1.6                     1.6
-sense_offset   sense_offset                                       3 corners x 30              0.28 to 0.41            28.3
-core_trim      wordline_trim of the core                          3 corners                   0.6                     1.8
-bitcell fault  write_margin on the patched copy                   5 corners x 30              under 0.01              0.8
-layout fault   wordline_trim of the core on the redrawn GDS       3 corners                   0.6                     1.9
-=============  =================================================  ==========================  ======================  =========
+===============  =================================================  ==========================  ======================  =========
+Bench            Rows                                               Runs                        Time a run (min)        Sum (min)
+===============  =================================================  ==========================  ======================  =========
+march_full       checkerboard_all_bits                              tt                          9.7                     9.7
+march_inverse    inverse_all_bits                                   tt                          9.7                     9.7
+march_rows       checkerboard_rows, access_time, replica_tracking,  5 corners x 2 samples       4.0 to 7.3, median 4.6  49.0
+                 sense_split, wordline_overshoot, precharge_gap
+trim             wordline_trim, wordline_range                      5 corners x 3 temperatures  0.9 to 2.0, median 1.4  21.2
+snm              read_snm, read_snm_stretch                         5 corners x 30              0.11 to 0.16            20.4
+write_margin     write_margin                                       5 corners x 30              under 0.01              0.8
+power            supply_current                                     tt                          4.0                     4.0
+standby          standby_current                                    ff_hot                      1.8                     1.8
+sense_offset     sense_offset                                       3 corners x 30              0.28 to 0.39            29.5
+model            model_access, read_failure_stretch                 5 corners                   2.7 to 6.0, median 3.8  20.2
+bist             bist_bench, bist_reset                             1                           under 0.1               0.0
+bist_flow        bist_route and the four slack rows                 1                           1.3 wall, 2 threads     1.3
+core_trim        wordline_trim of the core                          3 corners                   0.6                     1.9
+bitcell fault    write_margin on the patched copy                   5 corners x 30              under 0.01              0.9
+clock gate       standby_current on the patched copy                ff_hot                      2.4                     2.4
+fault
+logic fault      bist_bench on the patched copy                     1                           under 0.1               0.0
+layout fault     wordline_trim of the core on the redrawn GDS       3 corners                   0.7                     2.1
+===============  =================================================  ==========================  ======================  =========
 
-The runs add up to about 142 minutes. CI took 20.5 minutes of wall time on 8
-cores, of which the spec check of the macro took 17.4 minutes. On 2 cores
-the same runs are estimated at about 74 minutes (142 / 2, with about 3
-minutes of tests, layout, DRC and LVS). A clean-clone CI run of the earlier
-commit 6e25e8b held to 2 cores took 72 minutes. It ran the macro decks with
-a 1 ns step and stopped early on one ff_hot sample, and it does not give the
-time of the present CI.
+The runs add up to about 175 minutes, counting the flow's two threads.
+CI took 27 minutes of wall time on 8 cores, inside the 30-minute aim, of
+which the spec check of the macro took 21.2 minutes and its faults 2.4
+minutes. On 2 cores the same runs are estimated at about 90 minutes (175 /
+2, with about 2 minutes of Python set-up, tests, layout, DRC, LVS and
+extraction), inside the 100 minutes that leave 20 below the 120-minute
+limit. This is an estimate from the 8-core sign-off and was not measured.
+A clean-clone CI run of the earlier commit 6e25e8b held to 2 cores took 72
+minutes against an estimate of 74 minutes made in the same way.
 
 12 Recorded runs
 ----------------
@@ -562,22 +625,22 @@ at ss_cold.
 13 Open items
 -------------
 
-The pending list of the sign-off holds the items below. The design review is
-kept in Husla design review and the failures met on the way in Husla design
-failures.
+The pending list of the sign-off holds the items below. Each is printed by
+the sign-off with its figure. The design review is kept in Husla design
+review and the failures met on the way in Husla design failures.
 
 ==================  =================================================================================
 Item                State
 ==================  =================================================================================
-supply_current      137.5 uA at tt against 130 uA (section 5)
+supply_current      137.5 uA at tt against 130 uA (section 5), after three recorded design changes
 sense_offset        9.27 mV sigma at tt against 8 mV. A larger input pair meets it only for 10 uA
                     more supply current.
 sense_split         17.3 mV at ss_cold against 48 mV (section 7)
 replica_tracking    42.7 mV at ss_cold against 15 mV (section 7)
 wordline_overshoot  156.7 mV at ss_cold on the first read after a long standby against 100 mV
-Model               not built, with its row model_access, the stretch row read_failure_stretch and
-                    the second planted circuit fault, which must move a figure of the model
-BIST                not built, with its bench, reset test, flow and the planted logic fault
-CI time             20.5 minutes on 8 cores. About 74 minutes on 2 cores, estimated from the summed
-                    run times, and the model, BIST and their faults must still fit under 100 minutes.
 ==================  =================================================================================
+
+The split and the replica gap at ss_cold both come from the reads that
+follow a write, where the clamp's gate line has not yet come down to VCL
+(Husla design failures, section 36). Closing them and the overshoot needs
+a change of the drawn core's clamp, which is not made yet.

@@ -58,12 +58,13 @@ with the layout.
 The table below gives every row of the specification and the project's
 own rows with the worst figure over the corners and mismatch samples that
 the row names. The figures are taken from the `signoff run` that CI made on
-a clean clone of commit 6315074 on 2026-12-25. The configuration of the
+a clean clone of commit 3b7692c on 2026-12-25, which took 27 minutes on 8
+cores. The configuration of the
 macro (kind models) closed SIGNOFF OPEN, every row that failed standing on
 the pending list, and that of the drawn core (kind analog) SIGNOFF PASS. In
 the View column "extracted core" means the run simulated the core's
 extracted netlist with the schematic periphery, and "schematic" a block's
-own schematic.
+own schematic, and "model" a figure of the Python model.
 
 | Row | Limit | Result | Worst at | View | Bench |
 |---|---|---|---|---|---|
@@ -84,9 +85,13 @@ own schematic.
 | sense_split (own row) | 48 mV or more | 17.3 mV, open | ss_cold, sample 2 | extracted core | march_rows |
 | wordline_overshoot (own row) | 100 mV or less | 156.7 mV, open | ss_cold, sample 1 | extracted core | march_rows |
 | precharge_gap (own row) | 200 ps or more | 418.5 ps | ff_hot, sample 1 | extracted core | march_rows |
-| model_access | within 15 % | not built | | | model |
-| read_failure_stretch | below 1e-6 a bit at 1.08 V | not built | | | model |
-| bist rows | 0 failures, no negative slack | not built | | | bist, bist_flow |
+| model_access | within 15 % | 1.55 % | sf_cold (0.03 to 1.55 % over the corners) | model against extracted core | model |
+| read_failure_stretch | below 1e-6 a bit at 1.08 V | 9.6e-4, missed (stretch) | ss_cold (5.2e-5 at sf_cold, 8.4e-12 at tt) | model | model |
+| bist_bench | 0 failures | 0 | | logic simulation | bist |
+| bist_reset | 0 unknown outputs | 0 | | logic simulation | bist |
+| bist_route | 0 violations | 0 | | routed BIST | bist_flow |
+| bist setup slack | 0 ns or more, 5 % derate | 7.34 ns | slow corner (8.20 ns fast) | routed BIST | bist_flow |
+| bist hold slack | 0 ns or more, 5 % derate | 0.114 ns | fast corner (0.343 ns slow) | routed BIST | bist_flow |
 
 The standby current holds 22.8 % of its limit in hand at ff_hot, and 10
 mismatch samples give 8.05 uA at mean plus 3 sigma (Husla datasheet,
@@ -102,11 +107,30 @@ because VCL has drifted to VDD. The sense amplifier's offset sigma is 9.27
 mV at tt on floating bitlines. The wordline_trim row is judged at 27 C
 only, and the trimmed level follows VDD (Husla datasheet, section 4).
 
+The model's access time follows the extracted array within 1.6 % at every
+corner, because the access is set by the SAE delay chain and the sense
+amplifier, whose block runs carry it. Its read-failure probability at
+1.08 V is the stretch row's figure and gates nothing. At ss_cold and
+sf_cold it is set by the spread of the bitline split at SAE, for the
+weakest cell current there (Husla datasheet, section 8).
+
 The drawn core has zero DRC errors in the kit's deck, and LVS matches 1959
-devices and 59 ports. Both planted faults were caught in the same CI run:
-the bitcell fault (a wide pull-up) by write_margin with 102.2 mV at
-sf_cold, and the layout fault (the main clamp's TRIM wires swapped in the
-layout script) by wordline_trim with 59.4 mV at ff_hot.
+devices and 59 ports. The four planted faults were caught in the same CI
+run, as the table below shows.
+
+| Fault | Slip | Caught by | Figure |
+|---|---|---|---|
+| bitcell_pullup_wide | bitcell pull-ups drawn at the pull-down width, 0.60 um | write_margin | 102.2 mV at sf_cold, sample 12 |
+| control_clock_gate_open | enable of the address clock gate tied to VDD | standby_current | 34.17 uA at ff_hot |
+| clamp_trim_wires_swapped (layout) | main clamp's TRIM wires swapped in the layout script | wordline_trim of the core | 59.4 mV at ff_hot |
+| bist_inverse_compare (logic) | inverse read pass compared with the plain pattern | bist_bench | 1 failure |
+
+The wide pull-up also moves the model. The model bench at tt, nominal
+devices, printed a write margin of 396.3 mV and a read SNM of 393.1 mV on
+the clean tree in that CI run, and 248.0 mV and 419.6 mV on a copy of
+commit 3b7692c with the fault's patch applied (`signoff sim` of the model
+bench at tt, outside CI), a shift of -148.3 mV and +26.5 mV. The pull-up
+fights the access device in a write and holds the low node in a read.
 
 The plot below shows the VREP reading against the trim code at 27 C and
 1.2 V for each process corner, from the trim runs of the same CI sign-off
@@ -117,9 +141,10 @@ last local sign-off). The band is the 30 mV trim window.
 
 ## 3 Running it
 
-The sign-off command `signoff` must be installed, with ngspice 45, Magic
-and the ihp-sg13g2 kit under `$PDK_ROOT`, and `$PYTHON_EXE` must name a
-Python with the klayout module. Only a `signoff run` whose last line is
+The sign-off command `signoff` must be installed, with ngspice 45, Magic,
+Icarus Verilog, Yosys, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME` and the ihp-sg13g2 kit under `$PDK_ROOT`, and `$PYTHON_EXE`
+must name a Python with the klayout module. Only a `signoff run` whose last line is
 SIGNOFF PASS is signed off. The two commands below do all the set-up on a
 fresh machine. The first runs the typical checkerboard on all 256 bits, and
 the second passes the tests of the project's own scripts.
@@ -131,4 +156,6 @@ the second passes the tests of the project's own scripts.
 `make march_rows CORNER=ss_cold`), `make core_trim` runs the core's own
 bench, and `make signoff` runs both configurations as CI does. They set up
 a Python environment in `build/venv` with the packages of
-`requirements.txt` (numpy, matplotlib, pytest).
+`requirements.txt` (numpy, scipy, matplotlib, pytest). `make model-sweep`
+draws the model's curves against supply and temperature, and `make bist`
+and `make bist_flow` run the BIST's benches.
