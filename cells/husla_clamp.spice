@@ -19,7 +19,10 @@ XMC7 VCL G7 VDD VDD sg13_lv_pmos w=40u l=0.5u ng=40 as=8p   ad=8p   ps=53u  pd=5
 XMRI RDEN RDE VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMRP RDEN RDE VDD VDD sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 * wide pass, it discharges every selected gate into VCL
-XMGP GC   RDEN VCL VDD sg13_lv_pmos w=4u   l=0.13u as=1.36p  ad=1.36p  ps=8.68u pd=8.68u
+* It sits in an n-well on VCL, free of body effect, and is 16 um wide. After
+* a write the gate line must come down from VDD to VCL within the half
+* cycle of RDE, which a 4 um pass on the VDD well left 28 mV short at ss_cold.
+XMGP GC   RDEN VCL VCL sg13_lv_pmos w=16u  l=0.13u as=5.44p  ad=5.44p  ps=32.68u pd=32.68u
 XMGH GC   RDE  VDD VDD sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * thermometer decode of TRIM, static

@@ -242,8 +242,8 @@ XBPRE   PRE_N        precharge_off VDD VSS sg13g2_buf_4
 * timed, so each stage is built as in the precharge delay above, with six
 * devices in its timed stack.
 * delay load
-XMCS1N  VSS           sense_d1     VSS          VSS  sg13_lv_nmos w=1.00u l=0.63u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XMCS1P  VDD           sense_d1     VDD          VDD  sg13_lv_pmos w=1.00u l=0.63u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMCS1N  VSS           sense_d1     VSS          VSS  sg13_lv_nmos w=1.00u l=0.80u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMCS1P  VDD           sense_d1     VDD          VDD  sg13_lv_pmos w=1.00u l=0.80u as=0.340p ad=0.340p ps=2.68u pd=2.68u
 XMNS10  sense_d1      read_phase   sense_d1_n1  VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * always on, sets the current
 XMNS11  sense_d1_n1   VDD          sense_d1_n2  VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -254,8 +254,8 @@ XMNS15  sense_d1_n5   VDD          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13
 * reset
 XMPS10  sense_d1      read_phase   VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * delay load
-XMCS2N  VSS           sense_d2     VSS          VSS  sg13_lv_nmos w=1.00u l=0.63u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XMCS2P  VDD           sense_d2     VDD          VDD  sg13_lv_pmos w=1.00u l=0.63u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMCS2N  VSS           sense_d2     VSS          VSS  sg13_lv_nmos w=1.00u l=0.80u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMCS2P  VDD           sense_d2     VDD          VDD  sg13_lv_pmos w=1.00u l=0.80u as=0.340p ad=0.340p ps=2.68u pd=2.68u
 XMPS20  sense_d2      sense_d1     sense_d2_p1  VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * always on, sets the current
 XMPS21  sense_d2_p1   VSS          sense_d2_p2  VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
@@ -266,8 +266,8 @@ XMPS25  sense_d2_p5   VSS          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13
 * reset
 XMNS20  sense_d2      sense_d1     VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * delay load
-XMCS3N  VSS           sense_d3     VSS          VSS  sg13_lv_nmos w=1.00u l=0.63u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XMCS3P  VDD           sense_d3     VDD          VDD  sg13_lv_pmos w=1.00u l=0.63u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMCS3N  VSS           sense_d3     VSS          VSS  sg13_lv_nmos w=1.00u l=0.80u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMCS3P  VDD           sense_d3     VDD          VDD  sg13_lv_pmos w=1.00u l=0.80u as=0.340p ad=0.340p ps=2.68u pd=2.68u
 XMNS30  sense_d3      sense_d2     sense_d3_n1  VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * always on, sets the current
 XMNS31  sense_d3_n1   VDD          sense_d3_n2  VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -278,8 +278,8 @@ XMNS35  sense_d3_n5   VDD          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13
 * reset
 XMPS30  sense_d3      sense_d2     VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * delay load
-XMCS4N  VSS           sense_late   VSS          VSS  sg13_lv_nmos w=1.00u l=0.63u as=0.340p ad=0.340p ps=2.68u pd=2.68u
-XMCS4P  VDD           sense_late   VDD          VDD  sg13_lv_pmos w=1.00u l=0.63u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMCS4N  VSS           sense_late   VSS          VSS  sg13_lv_nmos w=1.00u l=0.80u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMCS4P  VDD           sense_late   VDD          VDD  sg13_lv_pmos w=1.00u l=0.80u as=0.340p ad=0.340p ps=2.68u pd=2.68u
 XMPS40  sense_late    sense_d3     sense_late_p1 VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * always on, sets the current
 XMPS41  sense_late_p1 VSS          sense_late_p2 VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u

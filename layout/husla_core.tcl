@@ -693,8 +693,8 @@ proc supply::logic {p vcl} {
         [list 0.6 0.13 [list $p.TP4 $p.TN4 VDD $p.TN5 $p.TP5]] \
         [list 0.6 0.13 [list $p.TP6 $p.TN6 VDD]] \
         {tap VDD}]
+    # The gate pass stands last, in an n-well of its own on the clamp node.
     set switch [list {tap VDD} \
-        [list 2.0 0.13 [list $vcl $p.RDEN $p.GC $p.RDEN $vcl]] \
         [list 1.0 0.13 [list $p.GC RDE VDD]] \
         [list 1.0 0.13 [list $p.G1 $p.TN0 $p.GC $p.TN1 $p.G2]] \
         [list 1.0 0.13 [list $p.G3 $p.TN2 $p.GC $p.TN3 $p.G4]] \
@@ -704,7 +704,12 @@ proc supply::logic {p vcl} {
         [list 0.3 0.13 [list $p.G3 $p.TP2 VDD $p.TP3 $p.G4]] \
         [list 0.3 0.13 [list $p.G5 $p.TP4 VDD $p.TP5 $p.G6]] \
         [list 0.3 0.13 [list $p.G7 $p.TP6 VDD]] \
-        {tap VDD}]
+        {tap VDD} \
+        {well} \
+        [list tap $vcl] \
+        [list 2.0 0.13 [list $vcl $p.RDEN $p.GC $p.RDEN $vcl $p.RDEN $p.GC $p.RDEN $vcl \
+                             $p.RDEN $p.GC $p.RDEN $vcl $p.RDEN $p.GC $p.RDEN $vcl]] \
+        [list tap $vcl]]
     return [list [list n $n] [list p $decode] [list p $switch]]
 }
 
