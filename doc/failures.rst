@@ -435,3 +435,45 @@ V at SAE, against 0.618 and 0.611 V in the reads that follow a read. A pass
 that pulls GC fully low (an NMOS beside the PMOS) or a clamp gate held at
 VCL through the write cycles is a change of the drawn core, and is not made
 yet.
+
+37 Clamp gate pass widened into a VCL well
+------------------------------------------
+
+The gate pass of both clamps (XMGP) was widened from 4 to 16 um and moved
+into an n-well of its own on the clamp node, so its threshold carries no
+body effect as it pulls the gate line down to VCL. On the deck of failure
+36, with the extraction edited by hand, the read after a write left a
+replica gap of 18.2 mV with an 8 um pass on the VDD well, 15.2 mV with
+16 um on the VDD well and 13.1 mV with 8 um on a VCL well, against 42.0 mV
+before. With the core redrawn (DRC and LVS clean, area 12707 against 12528
+um2), march_rows at ss_cold with two samples, run outside CI, gave replica
+gaps of 9.7 to 10.0 mV in the reads after a write. The worst gap, 23.2 mV,
+is now the first read after standby, where VCL and the replica's clamp node
+fall from their standby drift at different rates. The smallest split rose
+from 17.3 to 43.0 mV and the wordline overshoot fell from 156.7 to
+127.8 mV. The standby current at ff_hot rose from 7.72 to 7.80 uA, and the
+supply current at tt from 137.5 to 139.8 uA, from the pass's gate and well
+charge in each read.
+
+38 SAE later for the split at ss_cold
+-------------------------------------
+
+With the smallest split at 43.0 mV against the 48 mV of the sense_split
+row, the four load capacitors of the SAE delay chain were lengthened from
+0.63 to 0.80 um. march_rows with two samples, run outside CI, then gave a
+smallest split of 62.2 mV at ss_cold, with access of 6.50 to 6.68 ns there
+and 3.23 to 3.28 ns at ff_hot (2.76 ns before). The supply current at tt
+rose to 140.3 uA.
+
+39 Timestep too small at IREF on the redrawn core
+-------------------------------------------------
+
+In the clean-clone CI run of commit bfa546e, the second tt sample of
+march_rows stopped with "timestep too small" at node IREF 113.7 ns into its
+main deck, in the read that follows the second write, while every other
+macro run finished. The same deck with a 1 Tohm shunt on every node
+finished in 201 s of CPU and read every bit, with an access of 4.08 ns, a
+replica gap of 2.6 mV and a split of 817 mV. Failure 29 found a deck that
+stopped with the shunt and finished without it, so neither setting is taken
+for every run. A macro run that stops with "timestep too small" is now run
+once more with the shunt, and the log of the first run is kept beside it.

@@ -33,6 +33,7 @@ IREF_OHM     = "10meg"
 IREF_CAP     = "0.2p"
 METER_OHM    = "1g"
 STANDBY_DROP = 0.05   # V, standby hint of VCL below VDD
+SOLVER       = ".option klu reltol=1e-3"
 METER_LEAK   = "1n"
 VREP_PIN_CAP = "2p"
 
@@ -160,7 +161,7 @@ def _bench(vdd, flat, preload, sources):
     # run at tt took 95 s of CPU instead of 236 s, with the dummy wordline
     # within 0.2 mV of the Sparse run. reltol 1e-3 gave the same eight trim
     # readings to 0.01 mV as 1e-4 in 99 s against 119 s.
-    lines = [".option klu reltol=1e-3",
+    lines = [SOLVER,
              "VDD vdd 0 {vdd}", "VSS vss 0 0", "VIO vio 0 {vdd}",
              f"IREF vio iref {IREF_UA}u", f"RIREF vio iref {IREF_OHM}", f"CIREF iref 0 {IREF_CAP}"]
     for name, source in sources.items():
@@ -387,7 +388,17 @@ def run(session, name, cycles, code, preload=None, probes=(), temp=None, vdd=Non
     if warm:
         hint = next(line for line in text.splitlines() if line.startswith(".nodeset"))
         text = text.replace(hint, warm_start(session, f"{name}_warm", text, supply))
-    results = session.run(name, text, temp=temp, vdd=vdd, include=INCLUDES)
+    try:
+        results = session.run(name, text, temp=temp, vdd=vdd, include=INCLUDES)
+    except SimulationError:
+        # A run that stops with "timestep too small" is run again with a
+        # 1 Tohm shunt on every node. Neither setting finished every deck
+        # alone (failures 29 and 39), and the first log is kept.
+        log = session.folder / f"{name}.log"
+        if not log.is_file() or "Timestep too small" not in log.read_text():
+            raise
+        shunted = text.replace(SOLVER, SOLVER + " rshunt=1e12", 1)
+        results = session.run(f"{name}_shunt", shunted, temp=temp, vdd=vdd, include=INCLUDES)
     if results.get("done") != 1:
         raise SimulationError(f"{name} did not finish")
     return waves(session, saved)
