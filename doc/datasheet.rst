@@ -154,7 +154,7 @@ A hold after the rising edge             5           ns    bench drive, not simu
 D hold after the rising edge of a write  2           ns    deck of the control block alone, latch closing at 0.8 to 1.3 ns
                                                            (nominal devices at tt, ss at 1.08 V and -40 C, ff at 1.32 V and
                                                            125 C)
-Access time, CLK to Q                    2.76  5.79  ns    march_rows, extracted core, sign-off of commit 3b7692c (ff_hot
+Access time, CLK to Q                    3.23  6.68  ns    march_rows, extracted core, sign-off of commit ec827a0 (ff_hot
                                                            sample 2 and ss_cold sample 1), limit 8 ns
 =======================================  ====  ====  ====  ================================================================
 
@@ -222,20 +222,23 @@ each pair.
 ================================  ======  ========  ======  =====================================================
 Figure                            Corner  Value     Limit   Run
 ================================  ======  ========  ======  =====================================================
-Supply current, write and read    tt      137.5 uA  130 uA  power, sign-off of commit 3b7692c, open
-Standby current, CLK running      ff_hot  7.72 uA   10 uA   standby, sign-off of commit 3b7692c
-Standby current, CLK stopped low  ff_hot  6.27 uA           standby, sign-off of commit 3b7692c
-Standby current, mean + 3 sigma   ff_hot  8.05 uA   10 uA   ``make standby-mismatch``, 10 samples, commit 6e25e8b
+Supply current, write and read    tt      140.3 uA  130 uA  power, sign-off of commit ec827a0, open
+Standby current, CLK running      ff_hot  7.81 uA   10 uA   standby, sign-off of commit ec827a0
+Standby current, CLK stopped low  ff_hot  6.36 uA           standby, sign-off of commit ec827a0
+Standby current, mean + 3 sigma   ff_hot  8.05 uA   10 uA   ``make standby-mismatch``, 10 samples, commit 6e25e8b,
+                                                            before the clamp pass was widened
 ================================  ======  ========  ======  =====================================================
 
-The supply current misses its limit by 5.8 %. Most of it is the charge of
+The supply current misses its limit by 7.9 %. Most of it is the charge of
 the bitlines in each write and read, the crowbar current of the sense
 amplifiers and the control strobes (Husla design failures, section 25).
+The wider clamp gate pass and the longer SAE delay added 2.8 uA (sections
+37 and 38 of the same).
 
 In standby the bleed is off and only the CS register is clocked. VCL drifts
 up toward VDD, and RDE rises half a cycle before a read so that the bleed
 can pull it down. At ss_cold that half cycle is too short, and the first
-read after a long standby starts with the wordline 157 mV above its settled
+read after a long standby starts with the wordline 128 mV above its settled
 level (wordline_overshoot row, open). The read is still correct.
 
 6 Corners
@@ -265,9 +268,11 @@ kept in Husla corner crossings, section 1.
 The table below gives every row of the specification and the project's rows,
 with the worst figure over the corners and mismatch samples that the row
 names. The figures come from the sign-off that CI made on a clean clone of
-commit 3b7692c, and Run names the bench that made each one. That sign-off
-closed SIGNOFF OPEN for the macro, with each failing row on the pending
-list, and SIGNOFF PASS for the drawn core. In the View column, extracted
+commit ec827a0, and Run names the bench that made each one. That sign-off
+closed SIGNOFF FAIL for the macro only because its pending list still held
+the sense_split row, which the run met and which has since been taken off
+the list. Every other failing row stands on the pending list. The drawn
+core closed SIGNOFF PASS. In the View column, extracted
 core means the bench simulated the core's extracted netlist (wiring
 capacitance, no wire resistance) with the schematic periphery, schematic
 means a block's own schematic, model a figure of the Python model (section
@@ -279,18 +284,18 @@ Row                           Limit                              Result         
 checkerboard_all_bits         0 errors                           0                 tt                       extracted core  march_full
 inverse_all_bits              0 errors                           0                 tt                       extracted core  march_inverse
 checkerboard_rows             0 errors                           0                 5 corners, 2 samples     extracted core  march_rows
-access_time                   8 ns or less                       5.79 ns           ss_cold, sample 1        extracted core  march_rows
-replica_tracking              15 mV or less                      42.7 mV, open     ss_cold, sample 2        extracted core  march_rows
+access_time                   8 ns or less                       6.68 ns           ss_cold, sample 1        extracted core  march_rows
+replica_tracking              15 mV or less                      22.2 mV, open     ss_cold, sample 1        extracted core  march_rows
 read_snm                      70 mV or more, mean minus 3 sigma  268.3 mV          fs_hot, 30 samples       schematic       snm
 read_snm_stretch              90 mV or more, mean minus 3 sigma  268.3 mV          fs_hot, 30 samples       schematic       snm
 write_margin                  150 mV or more, worst sample       220.8 mV          sf_cold, sample 9 of 30  schematic       write_margin
 wordline_trim                 within 30 mV of 0.78 V at 27 C     9.3 mV            tt, code 4               extracted core  trim
 wordline_trim, core alone     within 30 mV of 0.78 V at 27 C     9.3 mV            tt, code 4               extracted core  core_trim
 wordline_range                0.66 to 0.93 V, -40 to 125 C       0.744 to 0.856 V  ss_cold, -40 and 125 C   extracted core  trim
-supply_current                130 uA or less                     137.5 uA, open    tt                       extracted core  power
-standby_current               10 uA or less                      7.72 uA           ff_hot                   extracted core  standby
-model_access                  within 15 %                        1.55 %            sf_cold                  model           model
-read_failure_stretch          below 1e-6 a bit at 1.08 V         9.6e-4, missed    ss_cold                  model           model
+supply_current                130 uA or less                     140.3 uA, open    tt                       extracted core  power
+standby_current               10 uA or less                      7.81 uA           ff_hot                   extracted core  standby
+model_access                  within 15 %                        1.12 %            sf_cold                  model           model
+read_failure_stretch          below 1e-6 a bit at 1.08 V         9.5e-4, missed    ss_cold                  model           model
 bist_bench                    0 failures                         0                 tt                       logic           bist
 bist_reset                    0 unknown outputs after reset      0                 tt                       logic           bist
 bist_route                    0 violations                       0                 tt                       BIST flow       bist_flow
@@ -298,22 +303,22 @@ bist_setup_slow               0 ns or more, 5 % derate           7.336 ns       
 bist_hold_slow                0 ns or more, 5 % derate           0.343 ns          slow corner              BIST flow       bist_flow
 bist_setup_fast               0 ns or more, 5 % derate           8.195 ns          fast corner              BIST flow       bist_flow
 bist_hold_fast                0 ns or more, 5 % derate           0.114 ns          fast corner              BIST flow       bist_flow
-sense_split (project)         48 mV or more                      17.3 mV, open     ss_cold, sample 2        extracted core  march_rows
-wordline_overshoot (project)  100 mV or less                     156.7 mV, open    ss_cold, sample 1        extracted core  march_rows
-precharge_gap (project)       200 ps or more                     418.5 ps          ff_hot, sample 1         extracted core  march_rows
+sense_split (project)         48 mV or more                      62.2 mV           ss_cold, sample 1        extracted core  march_rows
+wordline_overshoot (project)  100 mV or less                     128.2 mV, open    ss_cold, sample 1        extracted core  march_rows
+precharge_gap (project)       200 ps or more                     414.7 ps          ff_hot, sample 1         extracted core  march_rows
 sense_offset (project)        8 mV or less, sigma of 30 samples  9.27 mV, open     tt                       schematic       sense_offset
 ============================  =================================  ================  =======================  ==============  =============
 
-Five rows are open. At ss_cold the read wordline and the dummy wordline are
-still rising when SAE fires, because the read pull-up has about 0.15 V of
-overdrive there and the dummy wordline rises about 0.5 ns later. The replica
-then reads up to 42.7 mV below the selected wordline, and the smallest split
-at SAE is 17.3 mV, 2.2 offset sigmas at ss_cold against the six sigmas of
-the sense_split row (Husla design failures, section 26). The offset sigma of
-the sense amplifier is 9.27 mV at tt on floating bitlines, 7.92 mV at
-ss_cold and 7.96 mV at sf_cold (section 27 of the same). The supply current
-and the wordline overshoot are discussed in section 5. All bits are read
-correctly at all five corners.
+Four rows are open. At ss_cold the worst replica gap (22.2 mV, the
+replica below the selected wordline at SAE) and the wordline overshoot
+(128.2 mV) both fall in the first read after a long standby, which starts
+with VCL drifted toward VDD. The reads that follow a write keep the replica within
+10 mV since the clamp's gate pass was widened into a well of its own
+(Husla design failures, sections 36 and 37). The smallest split at SAE is
+62.2 mV, 7.8 offset sigmas at ss_cold. The offset sigma of the sense
+amplifier is 9.27 mV at tt on floating bitlines, 7.92 mV at ss_cold and
+7.96 mV at sf_cold (section 27 of the same). The supply current is
+discussed in section 5. All bits are read correctly at all five corners.
 
 The sign-off planted four faults, two in circuits, one in the layout and
 one in the logic, and each was caught as the table below shows.
@@ -322,7 +327,7 @@ one in the logic, and each was caught as the table below shows.
 Fault                                         Caught by                        Figure
 ============================================  ===============================  ==============================
 Bitcell pull-ups at the pull-down width       write_margin                     102.2 mV at sf_cold, sample 12
-Address clock gate enable tied to VDD         standby_current                  34.17 uA at ff_hot
+Address clock gate enable tied to VDD         standby_current                  34.29 uA at ff_hot
 Main clamp's TRIM wires swapped in layout     wordline_trim of the core alone  59.4 mV at ff_hot
 BIST compares inverse pass with plain one     bist_bench                       1 failure
 ============================================  ===============================  ==============================
@@ -330,7 +335,7 @@ BIST compares inverse pass with plain one     bist_bench                       1
 The wide pull-up also moves the model. At tt with nominal devices the model
 bench gives a write margin of 396.3 mV and a read SNM of 393.1 mV on the
 clean cells in the same sign-off, and 248.0 mV and 419.6 mV on a copy of
-commit 3b7692c with the fault's patch applied (``signoff sim`` of the
+commit ec827a0 with the fault's patch applied (``signoff sim`` of the
 model bench at tt, outside CI).
 
 .. figure:: butterfly.png
@@ -395,31 +400,31 @@ again at 1.08 V for the failure probability where the corner's supply
 differs, and one read of word 0 on the whole macro with the extracted core
 straight out of standby. It prints the model's figures, the access time of
 that read and the model's error against it. The table below gives its
-figures at each corner from the sign-off of commit 3b7692c (nominal
+figures at each corner from the sign-off of commit ec827a0 (nominal
 devices, the code that production trim picks on the replica block).
 
 ============================  ======  =======  =======  ======  ======  =======  ======  =======  ======  ========
 Corner                        Code    C BL     WL       Read    SNM     SNM -3s  Write   Model    Array   Error
                                       (fF)     (V)      (uA)    (mV)    (mV)     (mV)    (ns)     (ns)    (%)
 ============================  ======  =======  =======  ======  ======  =======  ======  =======  ======  ========
-tt                            4       29.45    0.790    23.0    393.1   360.7    396.3   3.496    3.495   0.03
-ss_cold                       6       29.63    0.626    2.23    438.3   406.2    279.6   5.653    5.575   1.41
-ff_hot                        1       29.28    0.951    58.1    305.0   272.4    527.6   2.754    2.749   0.19
-sf_cold                       2       29.57    0.632    3.77    437.6   408.8    259.0   4.507    4.438   1.55
-fs_hot                        5       29.35    0.975    55.1    301.9   268.9    548.2   3.206    3.213   0.19
+tt                            4       29.45    0.790    23.0    393.1   360.7    396.3   4.067    4.067   0.004
+ss_cold                       6       29.63    0.626    2.23    438.3   406.2    279.6   6.542    6.491   0.78
+ff_hot                        1       29.28    0.951    58.1    305.0   272.4    527.6   3.210    3.198   0.40
+sf_cold                       2       29.57    0.632    3.77    437.6   408.8    259.0   5.225    5.167   1.12
+fs_hot                        5       29.35    0.975    55.1    301.9   268.9    548.2   3.737    3.747   0.28
 ============================  ======  =======  =======  ======  ======  =======  ======  =======  ======  ========
 
 At 1.08 V the model gives the read-failure probabilities per bit below,
 for the corner's process and temperature. The SNM tail is below 1e-150 at
 every corner, so the failure is the tail of the bitline split at SAE below
 the sense offset. At ss_cold and sf_cold the weakest cell current leaves
-246 and 336 mV of split with a sigma of about a quarter of it, and the
+311 and 428 mV of split with a sigma of about a quarter of it, and the
 stretch row's 1e-6 is missed there.
 
 =======  ========  ========  ========  ========  ========
          tt        ss_cold   ff_hot    sf_cold   fs_hot
 =======  ========  ========  ========  ========  ========
-pfail    8.4e-12   9.6e-4    3.7e-33   5.2e-5    2.5e-32
+pfail    8.3e-12   9.5e-4    3.6e-33   5.1e-5    2.5e-32
 =======  ========  ========  ========  ========  ========
 
 The access time is set by the SAE delay chain and the sense amplifier's
@@ -448,7 +453,7 @@ fs_hot   268.9             268.3
 .. figure:: model_access.png
 
    Read access time of the model at tt on the production code, against
-   supply at -40, 27 and 125 C, from ``make model-sweep``.
+   supply at -40, 27 and 125 C, from ``make model-sweep`` on commit ec827a0.
 
 .. include:: model_sweep.rst
 
@@ -498,7 +503,7 @@ Flow run time                          1.3 min on 2 threads
 =====================================  ======================================
 
 The figures come from the bist and bist_flow benches of the sign-off of
-commit 3b7692c. The hold slack at the fast corner is the smallest margin of
+commit ec827a0. The hold slack at the fast corner is the smallest margin of
 the logic.
 
 10 Layout
@@ -516,14 +521,14 @@ the figures of the drawn core. The area is reported and bound by no row.
 =======================================================  ======================================================
 Figure                                                   Value
 =======================================================  ======================================================
-Core area                                                12528 um2, 81.5 x 153.8 um
+Core area                                                12707 um2, 81.5 x 156.0 um
 DRC in the kit's deck                                    no violation (antenna rules not run)
 LVS                                                      1959 devices and 59 ports match
 Largest distance from N+ outside a well to a tie (LU.b)  15.69 um, limit 20 um
 Wide-metal spacing violations                            none
 Extracted bitline wiring                                 20.0 to 20.8 fF, 14.7 fF of it to the shields
 Extracted wordline wiring                                4.81 to 4.85 fF (dummy wordline 11.5 fF with 18 gates)
-Extracted VCL and replica VCL wiring                     183 and 146 fF
+Extracted VCL and replica VCL wiring                     177 and 140 fF
 =======================================================  ======================================================
 
 The area, DRC, LVS and extraction come from the core's configuration in the
@@ -556,44 +561,49 @@ corner, and ``make signoff`` both configurations as CI runs them.
 ``make plots`` draws the figures of sections 4, 7 and 10.
 
 The table below gives the runs of each bench in the sign-off that CI made on
-a clean clone of commit 3b7692c, and their time, read from the file times
+a clean clone of commit bfa546e, and their time, read from the file times
 of the run folders. Each ngspice run used one thread, and 8 ran in parallel
-on 8 cores. The time of a run is therefore about its CPU time, except for
-the flow, which ran OpenROAD on 2 threads.
+on 8 cores, so the time of a run is about its CPU time, except for the
+flow, which ran OpenROAD on 2 threads. In that run the second tt sample of
+march_rows stopped at 113.7 ns (Husla design failures, section 39). Its
+rerun with the node shunt, which the sign-off of commit ec827a0 made, took
+9.2 minutes in all, against 1.9 minutes for the stopped run, and is added
+to the sum below.
 
 ===============  =================================================  ==========================  ======================  =========
 Bench            Rows                                               Runs                        Time a run (min)        Sum (min)
 ===============  =================================================  ==========================  ======================  =========
-march_full       checkerboard_all_bits                              tt                          9.7                     9.7
-march_inverse    inverse_all_bits                                   tt                          9.7                     9.7
-march_rows       checkerboard_rows, access_time, replica_tracking,  5 corners x 2 samples       4.0 to 7.3, median 4.6  49.0
+march_full       checkerboard_all_bits                              tt                          10.4                    10.4
+march_inverse    inverse_all_bits                                   tt                          10.4                    10.4
+march_rows       checkerboard_rows, access_time, replica_tracking,  5 corners x 2 samples       3.6 to 9.2, median 4.7  52.8
                  sense_split, wordline_overshoot, precharge_gap
-trim             wordline_trim, wordline_range                      5 corners x 3 temperatures  0.9 to 2.0, median 1.4  21.2
-snm              read_snm, read_snm_stretch                         5 corners x 30              0.11 to 0.16            20.4
+trim             wordline_trim, wordline_range                      5 corners x 3 temperatures  0.9 to 1.8, median 1.4  19.9
+snm              read_snm, read_snm_stretch                         5 corners x 30              0.09 to 0.22            19.6
 write_margin     write_margin                                       5 corners x 30              under 0.01              0.8
-power            supply_current                                     tt                          4.0                     4.0
-standby          standby_current                                    ff_hot                      1.8                     1.8
-sense_offset     sense_offset                                       3 corners x 30              0.28 to 0.39            29.5
-model            model_access, read_failure_stretch                 5 corners                   2.7 to 6.0, median 3.8  20.2
+power            supply_current                                     tt                          4.7                     4.7
+standby          standby_current                                    ff_hot                      1.9                     1.9
+sense_offset     sense_offset                                       3 corners x 30              0.30 to 0.40            29.4
+model            model_access, read_failure_stretch                 5 corners                   3.1 to 5.7, median 4.5  21.9
 bist             bist_bench, bist_reset                             1                           under 0.1               0.0
-bist_flow        bist_route and the four slack rows                 1                           1.3 wall, 2 threads     1.3
+bist_flow        bist_route and the four slack rows                 1                           1.4 wall, 2 threads     1.4
 core_trim        wordline_trim of the core                          3 corners                   0.6                     1.9
-bitcell fault    write_margin on the patched copy                   5 corners x 30              under 0.01              0.9
-clock gate       standby_current on the patched copy                ff_hot                      2.4                     2.4
+bitcell fault    write_margin on the patched copy                   5 corners x 30              under 0.01              0.7
+clock gate       standby_current on the patched copy                ff_hot                      2.3                     2.3
 fault
 logic fault      bist_bench on the patched copy                     1                           under 0.1               0.0
-layout fault     wordline_trim of the core on the redrawn GDS       3 corners                   0.7                     2.1
+layout fault     wordline_trim of the core on the redrawn GDS       3 corners                   0.7                     2.2
 ===============  =================================================  ==========================  ======================  =========
 
-The runs add up to about 175 minutes, counting the flow's two threads.
-CI took 27 minutes of wall time on 8 cores, inside the 30-minute aim, of
-which the spec check of the macro took 21.2 minutes and its faults 2.4
-minutes. On 2 cores the same runs are estimated at about 90 minutes (175 /
-2, with about 2 minutes of Python set-up, tests, layout, DRC, LVS and
-extraction), inside the 100 minutes that leave 20 below the 120-minute
-limit. This is an estimate from the 8-core sign-off and was not measured.
-A clean-clone CI run of the earlier commit 6e25e8b held to 2 cores took 72
-minutes against an estimate of 74 minutes made in the same way.
+The runs add up to about 181 minutes, counting the flow's two threads.
+The CI run of commit bfa546e took 26 minutes of wall time on 8 cores,
+inside the 30-minute aim, of which the spec check of the macro took 20.9
+minutes and its faults 2.3 minutes. On 2 cores the same runs are estimated
+at about 93 minutes (181 / 2, with about 2 minutes of Python set-up,
+tests, layout, DRC, LVS and extraction), inside the 100 minutes that leave
+20 below the 120-minute limit. This is an estimate from the 8-core
+sign-off and was not measured. A clean-clone CI run of the earlier commit
+6e25e8b held to 2 cores took 72 minutes against an estimate of 74 minutes
+made in the same way.
 
 12 Recorded runs
 ----------------
@@ -632,15 +642,16 @@ review and the failures met on the way in Husla design failures.
 ==================  =================================================================================
 Item                State
 ==================  =================================================================================
-supply_current      137.5 uA at tt against 130 uA (section 5), after three recorded design changes
+supply_current      140.3 uA at tt against 130 uA (section 5), after three recorded design changes
 sense_offset        9.27 mV sigma at tt against 8 mV. A larger input pair meets it only for 10 uA
                     more supply current.
-sense_split         17.3 mV at ss_cold against 48 mV (section 7)
-replica_tracking    42.7 mV at ss_cold against 15 mV (section 7)
-wordline_overshoot  156.7 mV at ss_cold on the first read after a long standby against 100 mV
+replica_tracking    22.2 mV at ss_cold against 15 mV, on the first read after a long standby
+wordline_overshoot  128.2 mV at ss_cold on the first read after a long standby against 100 mV
 ==================  =================================================================================
 
-The split and the replica gap at ss_cold both come from the reads that
-follow a write, where the clamp's gate line has not yet come down to VCL
-(Husla design failures, section 36). Closing them and the overshoot needs
-a change of the drawn core's clamp, which is not made yet.
+The replica gap and the overshoot at ss_cold both come from the first read
+after a long standby, where VCL has drifted toward VDD with the bleed off
+(Husla design failures, sections 36 and 37). The bleed is off in standby by
+the specification, and RDE cannot rise earlier than the falling edge that
+samples CS, so a fix needs a faster pull-down of the clamp nodes at RDE,
+which is not made yet.

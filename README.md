@@ -58,10 +58,13 @@ with the layout.
 The table below gives every row of the specification and the project's
 own rows with the worst figure over the corners and mismatch samples that
 the row names. The figures are taken from the `signoff run` that CI made on
-a clean clone of commit 3b7692c on 2026-12-25, which took 27 minutes on 8
-cores. The configuration of the
-macro (kind models) closed SIGNOFF OPEN, every row that failed standing on
-the pending list, and that of the drawn core (kind analog) SIGNOFF PASS. In
+a clean clone of commit ec827a0 on 2026-12-25, which took 29 minutes on 8
+cores with a model sweep running beside it. The configuration of the macro
+(kind models) closed SIGNOFF FAIL there only because the pending list still
+held the sense_split row, which that run met, and the row has since been
+taken off the list. Every other row that failed stands on the pending
+list. The configuration of the drawn core (kind analog) closed SIGNOFF
+PASS. In
 the View column "extracted core" means the run simulated the core's
 extracted netlist with the schematic periphery, and "schematic" a block's
 own schematic, and "model" a figure of the Python model.
@@ -71,43 +74,44 @@ own schematic, and "model" a figure of the Python model.
 | checkerboard_all_bits | 0 errors | 0 | tt | extracted core | march_full |
 | inverse_all_bits | 0 errors | 0 | tt | extracted core | march_inverse |
 | checkerboard_rows | 0 errors | 0 | every corner, 2 samples | extracted core | march_rows |
-| access_time | 8 ns or less | 5.79 ns | ss_cold, sample 1 | extracted core | march_rows |
-| replica_tracking | 15 mV or less | 42.7 mV, open | ss_cold, sample 2 | extracted core | march_rows |
+| access_time | 8 ns or less | 6.68 ns | ss_cold, sample 1 | extracted core | march_rows |
+| replica_tracking | 15 mV or less | 22.2 mV, open | ss_cold, sample 1 | extracted core | march_rows |
 | read_snm | 70 mV or more, mean minus 3 sigma | 268.3 mV | fs_hot, 30 samples | schematic | snm |
 | read_snm_stretch | 90 mV or more, mean minus 3 sigma | 268.3 mV | fs_hot, 30 samples | schematic | snm |
 | write_margin | 150 mV or more, worst sample | 220.8 mV | sf_cold, 30 samples | schematic | write_margin |
 | wordline_trim | within 30 mV of 0.78 V at 27 C | 9.3 mV | tt (code 4) | extracted core | trim |
 | wordline_trim, core alone | within 30 mV of 0.78 V at 27 C | 9.3 mV | tt (code 4) | extracted core | core_trim |
 | wordline_range | 0.66 to 0.93 V, -40 to 125 C | 0.744 to 0.856 V | ss_cold, -40 and 125 C | extracted core | trim |
-| supply_current | 130 uA or less | 137.5 uA, open | tt | extracted core | power |
-| standby_current | 10 uA or less | 7.72 uA | ff_hot | extracted core | standby |
+| supply_current | 130 uA or less | 140.3 uA, open | tt | extracted core | power |
+| standby_current | 10 uA or less | 7.81 uA | ff_hot | extracted core | standby |
 | sense_offset (own row) | 8 mV or less, sigma of 30 samples | 9.27 mV, open | tt (7.92 at ss_cold, 7.96 at sf_cold) | schematic | sense_offset |
-| sense_split (own row) | 48 mV or more | 17.3 mV, open | ss_cold, sample 2 | extracted core | march_rows |
-| wordline_overshoot (own row) | 100 mV or less | 156.7 mV, open | ss_cold, sample 1 | extracted core | march_rows |
-| precharge_gap (own row) | 200 ps or more | 418.5 ps | ff_hot, sample 1 | extracted core | march_rows |
-| model_access | within 15 % | 1.55 % | sf_cold (0.03 to 1.55 % over the corners) | model against extracted core | model |
-| read_failure_stretch | below 1e-6 a bit at 1.08 V | 9.6e-4, missed (stretch) | ss_cold (5.2e-5 at sf_cold, 8.4e-12 at tt) | model | model |
+| sense_split (own row) | 48 mV or more | 62.2 mV | ss_cold, sample 1 | extracted core | march_rows |
+| wordline_overshoot (own row) | 100 mV or less | 128.2 mV, open | ss_cold, sample 1 | extracted core | march_rows |
+| precharge_gap (own row) | 200 ps or more | 414.7 ps | ff_hot, sample 1 | extracted core | march_rows |
+| model_access | within 15 % | 1.12 % | sf_cold (0.004 to 1.12 % over the corners) | model against extracted core | model |
+| read_failure_stretch | below 1e-6 a bit at 1.08 V | 9.5e-4, missed (stretch) | ss_cold (5.1e-5 at sf_cold, 8.3e-12 at tt) | model | model |
 | bist_bench | 0 failures | 0 | | logic simulation | bist |
 | bist_reset | 0 unknown outputs | 0 | | logic simulation | bist |
 | bist_route | 0 violations | 0 | | routed BIST | bist_flow |
 | bist setup slack | 0 ns or more, 5 % derate | 7.34 ns | slow corner (8.20 ns fast) | routed BIST | bist_flow |
 | bist hold slack | 0 ns or more, 5 % derate | 0.114 ns | fast corner (0.343 ns slow) | routed BIST | bist_flow |
 
-The standby current holds 22.8 % of its limit in hand at ff_hot, and 10
-mismatch samples give 8.05 uA at mean plus 3 sigma (Husla datasheet,
-section 5). The supply current misses its limit by 5.8 % on the toggling
-workload of words 0 to 4 (Husla design failures, section 25). At ss_cold
-the read wordline and the dummy wordline are still rising when SAE fires.
-The smallest split there is 17.3 mV, 2.2 offset sigmas at ss_cold, against
-the six sigmas that the sense_split row asks, and the replica reads up to
-42.7 mV below the selected wordline (sections 26 and 27 of the same). Every
-bit is still read correctly at every corner. On the first read after a long
-standby at ss_cold the wordline starts 157 mV above its settled level,
-because VCL has drifted to VDD. The sense amplifier's offset sigma is 9.27
-mV at tt on floating bitlines. The wordline_trim row is judged at 27 C
-only, and the trimmed level follows VDD (Husla datasheet, section 4).
+The standby current holds 21.9 % of its limit in hand at ff_hot, and 10
+mismatch samples of an earlier core gave 8.05 uA at mean plus 3 sigma
+(Husla datasheet, section 5). The supply current misses its limit by 7.9 %
+on the toggling workload of words 0 to 4 (Husla design failures, sections
+25, 37 and 38). At ss_cold the worst replica gap (22.2 mV) and the wordline
+overshoot (128 mV) both fall in the first read after a long standby, which
+starts with VCL drifted toward VDD.
+The reads that follow a write now keep the replica within 10 mV, because
+the clamp's gate pass was widened into a well of its own (section 37 of
+the same). The smallest split at SAE is 62.2 mV, 7.8 offset sigmas at
+ss_cold. Every bit is read correctly at every corner. The sense
+amplifier's offset sigma is 9.27 mV at tt on floating bitlines. The
+wordline_trim row is judged at 27 C only, and the trimmed level follows VDD
+(Husla datasheet, section 4).
 
-The model's access time follows the extracted array within 1.6 % at every
+The model's access time follows the extracted array within 1.2 % at every
 corner, because the access is set by the SAE delay chain and the sense
 amplifier, whose block runs carry it. Its read-failure probability at
 1.08 V is the stretch row's figure and gates nothing. At ss_cold and
@@ -121,14 +125,14 @@ run, as the table below shows.
 | Fault | Slip | Caught by | Figure |
 |---|---|---|---|
 | bitcell_pullup_wide | bitcell pull-ups drawn at the pull-down width, 0.60 um | write_margin | 102.2 mV at sf_cold, sample 12 |
-| control_clock_gate_open | enable of the address clock gate tied to VDD | standby_current | 34.17 uA at ff_hot |
+| control_clock_gate_open | enable of the address clock gate tied to VDD | standby_current | 34.29 uA at ff_hot |
 | clamp_trim_wires_swapped (layout) | main clamp's TRIM wires swapped in the layout script | wordline_trim of the core | 59.4 mV at ff_hot |
 | bist_inverse_compare (logic) | inverse read pass compared with the plain pattern | bist_bench | 1 failure |
 
 The wide pull-up also moves the model. The model bench at tt, nominal
 devices, printed a write margin of 396.3 mV and a read SNM of 393.1 mV on
 the clean tree in that CI run, and 248.0 mV and 419.6 mV on a copy of
-commit 3b7692c with the fault's patch applied (`signoff sim` of the model
+commit ec827a0 with the fault's patch applied (`signoff sim` of the model
 bench at tt, outside CI), a shift of -148.3 mV and +26.5 mV. The pull-up
 fights the access device in a write and holds the low node in a read.
 
