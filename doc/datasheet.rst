@@ -271,8 +271,9 @@ names. The figures come from the sign-off that CI made on a clean clone of
 commit ec827a0, and Run names the bench that made each one. That sign-off
 closed SIGNOFF FAIL for the macro only because its pending list still held
 the sense_split row, which the run met and which has since been taken off
-the list. Every other failing row stands on the pending list. The drawn
-core closed SIGNOFF PASS. In the View column, extracted
+the list. CI on a clean clone of commit 658d578 then gave the same figures
+and closed SIGNOFF OPEN, every failing row standing on the pending list.
+The drawn core closed SIGNOFF PASS in both. In the View column, extracted
 core means the bench simulated the core's extracted netlist (wiring
 capacitance, no wire resistance) with the schematic periphery, schematic
 means a block's own schematic, model a figure of the Python model (section
@@ -561,49 +562,47 @@ corner, and ``make signoff`` both configurations as CI runs them.
 ``make plots`` draws the figures of sections 4, 7 and 10.
 
 The table below gives the runs of each bench in the sign-off that CI made on
-a clean clone of commit bfa546e, and their time, read from the file times
+a clean clone of commit 658d578, and their time, read from the file times
 of the run folders. Each ngspice run used one thread, and 8 ran in parallel
 on 8 cores, so the time of a run is about its CPU time, except for the
-flow, which ran OpenROAD on 2 threads. In that run the second tt sample of
-march_rows stopped at 113.7 ns (Husla design failures, section 39). Its
-rerun with the node shunt, which the sign-off of commit ec827a0 made, took
-9.2 minutes in all, against 1.9 minutes for the stopped run, and is added
-to the sum below.
+flow, which ran OpenROAD on 2 threads. The second tt sample of march_rows
+stopped with "timestep too small" and was run again with the node shunt
+(Husla design failures, section 39), and its time counts both runs. The
+figures of that sign-off equal those of commit ec827a0 in section 7.
 
 ===============  =================================================  ==========================  ======================  =========
 Bench            Rows                                               Runs                        Time a run (min)        Sum (min)
 ===============  =================================================  ==========================  ======================  =========
-march_full       checkerboard_all_bits                              tt                          10.4                    10.4
-march_inverse    inverse_all_bits                                   tt                          10.4                    10.4
-march_rows       checkerboard_rows, access_time, replica_tracking,  5 corners x 2 samples       3.6 to 9.2, median 4.7  52.8
+march_full       checkerboard_all_bits                              tt                          9.7                     9.7
+march_inverse    inverse_all_bits                                   tt                          9.7                     9.7
+march_rows       checkerboard_rows, access_time, replica_tracking,  5 corners x 2 samples       3.7 to 6.9, median 4.4  45.8
                  sense_split, wordline_overshoot, precharge_gap
-trim             wordline_trim, wordline_range                      5 corners x 3 temperatures  0.9 to 1.8, median 1.4  19.9
-snm              read_snm, read_snm_stretch                         5 corners x 30              0.09 to 0.22            19.6
+trim             wordline_trim, wordline_range                      5 corners x 3 temperatures  0.8 to 1.6, median 1.3  18.7
+snm              read_snm, read_snm_stretch                         5 corners x 30              0.09 to 0.17            18.4
 write_margin     write_margin                                       5 corners x 30              under 0.01              0.8
-power            supply_current                                     tt                          4.7                     4.7
-standby          standby_current                                    ff_hot                      1.9                     1.9
-sense_offset     sense_offset                                       3 corners x 30              0.30 to 0.40            29.4
-model            model_access, read_failure_stretch                 5 corners                   3.1 to 5.7, median 4.5  21.9
+power            supply_current                                     tt                          4.1                     4.1
+standby          standby_current                                    ff_hot                      1.8                     1.8
+sense_offset     sense_offset                                       3 corners x 30              0.28 to 0.35            27.6
+model            model_access, read_failure_stretch                 5 corners                   2.7 to 5.0, median 3.8  18.9
 bist             bist_bench, bist_reset                             1                           under 0.1               0.0
-bist_flow        bist_route and the four slack rows                 1                           1.4 wall, 2 threads     1.4
+bist_flow        bist_route and the four slack rows                 1                           1.3 wall, 2 threads     1.3
 core_trim        wordline_trim of the core                          3 corners                   0.6                     1.9
-bitcell fault    write_margin on the patched copy                   5 corners x 30              under 0.01              0.7
-clock gate       standby_current on the patched copy                ff_hot                      2.3                     2.3
+bitcell fault    write_margin on the patched copy                   5 corners x 30              under 0.01              0.9
+clock gate       standby_current on the patched copy                ff_hot                      2.4                     2.4
 fault
 logic fault      bist_bench on the patched copy                     1                           under 0.1               0.0
-layout fault     wordline_trim of the core on the redrawn GDS       3 corners                   0.7                     2.2
+layout fault     wordline_trim of the core on the redrawn GDS       3 corners                   0.6                     1.9
 ===============  =================================================  ==========================  ======================  =========
 
-The runs add up to about 181 minutes, counting the flow's two threads.
-The CI run of commit bfa546e took 26 minutes of wall time on 8 cores,
-inside the 30-minute aim, of which the spec check of the macro took 20.9
-minutes and its faults 2.3 minutes. On 2 cores the same runs are estimated
-at about 93 minutes (181 / 2, with about 2 minutes of Python set-up,
-tests, layout, DRC, LVS and extraction), inside the 100 minutes that leave
-20 below the 120-minute limit. This is an estimate from the 8-core
-sign-off and was not measured. A clean-clone CI run of the earlier commit
-6e25e8b held to 2 cores took 72 minutes against an estimate of 74 minutes
-made in the same way.
+The runs add up to about 164 minutes, counting the flow's two threads. CI
+took 25 minutes of wall time on 8 cores, inside the 30-minute aim, of
+which the spec check of the macro took 19.8 minutes and its faults 2.4
+minutes. On 2 cores the same runs are estimated at about 84 minutes (164 /
+2, with about 2 minutes of Python set-up, tests, layout, DRC, LVS and
+extraction), inside the 100 minutes that leave 20 below the 120-minute
+limit. This is an estimate from the 8-core sign-off and was not measured.
+A clean-clone CI run of the earlier commit 6e25e8b held to 2 cores took 72
+minutes against an estimate of 74 minutes made in the same way.
 
 12 Recorded runs
 ----------------

@@ -431,10 +431,8 @@ mV above it at SAE, and the replica's gate line 31 and 50 mV above its clamp
 node, while in the reads that follow a read both gate lines sit within 3 mV
 of their clamp nodes. The clamps are then partly off when the wordlines draw
 their charge, so VCL falls to 0.584 V and the replica's clamp node to 0.558
-V at SAE, against 0.618 and 0.611 V in the reads that follow a read. A pass
-that pulls GC fully low (an NMOS beside the PMOS) or a clamp gate held at
-VCL through the write cycles is a change of the drawn core, and is not made
-yet.
+V at SAE, against 0.618 and 0.611 V in the reads that follow a read. A wider
+pass, free of body effect, was then drawn (failure 37).
 
 37 Clamp gate pass widened into a VCL well
 ------------------------------------------

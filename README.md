@@ -55,19 +55,19 @@ with the layout.
 
 ## 2 Results
 
-The table below gives every row of the specification and the project's
-own rows with the worst figure over the corners and mismatch samples that
-the row names. The figures are taken from the `signoff run` that CI made on
-a clean clone of commit ec827a0 on 2026-12-25, which took 29 minutes on 8
-cores with a model sweep running beside it. The configuration of the macro
+The table below gives every row of the specification and the project's own
+rows with the worst figure over the corners and mismatch samples that the
+row names. The figures are taken from the `signoff run` that CI made on a
+clean clone of commit ec827a0 on 2026-12-25. The configuration of the macro
 (kind models) closed SIGNOFF FAIL there only because the pending list still
-held the sense_split row, which that run met, and the row has since been
-taken off the list. Every other row that failed stands on the pending
-list. The configuration of the drawn core (kind analog) closed SIGNOFF
-PASS. In
-the View column "extracted core" means the run simulated the core's
-extracted netlist with the schematic periphery, and "schematic" a block's
-own schematic, and "model" a figure of the Python model.
+held the sense_split row, which that run met. With the row taken off the
+list, CI on a clean clone of commit 658d578 gave the same figures in 25
+minutes on 8 cores and closed SIGNOFF OPEN, every failing row standing on
+the pending list. The configuration of the drawn core (kind analog) closed
+SIGNOFF PASS in both. In the View column "extracted core" means the run
+simulated the core's extracted netlist with the schematic periphery,
+"schematic" a block's own schematic, and "model" a figure of the Python
+model.
 
 | Row | Limit | Result | Worst at | View | Bench |
 |---|---|---|---|---|---|
@@ -102,14 +102,13 @@ mismatch samples of an earlier core gave 8.05 uA at mean plus 3 sigma
 on the toggling workload of words 0 to 4 (Husla design failures, sections
 25, 37 and 38). At ss_cold the worst replica gap (22.2 mV) and the wordline
 overshoot (128 mV) both fall in the first read after a long standby, which
-starts with VCL drifted toward VDD.
-The reads that follow a write now keep the replica within 10 mV, because
-the clamp's gate pass was widened into a well of its own (section 37 of
-the same). The smallest split at SAE is 62.2 mV, 7.8 offset sigmas at
-ss_cold. Every bit is read correctly at every corner. The sense
-amplifier's offset sigma is 9.27 mV at tt on floating bitlines. The
-wordline_trim row is judged at 27 C only, and the trimmed level follows VDD
-(Husla datasheet, section 4).
+starts with VCL drifted toward VDD. The reads that follow a write now keep
+the replica within 10 mV, because the clamp's gate pass was widened into a
+well of its own (section 37 of the same). The smallest split at SAE is 62.2
+mV, 7.8 offset sigmas at ss_cold. Every bit is read correctly at every
+corner. The sense amplifier's offset sigma is 9.27 mV at tt on floating
+bitlines. The wordline_trim row is judged at 27 C only, and the trimmed
+level follows VDD (Husla datasheet, section 4).
 
 The model's access time follows the extracted array within 1.2 % at every
 corner, because the access is set by the SAE delay chain and the sense
