@@ -532,16 +532,19 @@ Extracted wordline wiring                                4.81 to 4.85 fF (dummy 
 Extracted VCL and replica VCL wiring                     177 and 140 fF
 =======================================================  ======================================================
 
-The area, DRC, LVS and extraction come from the core's configuration in the
-sign-off of commit 6315074. The LU.b and wide-metal figures come from the
-project's rule script (``make rules``) run on the GDS of that sign-off.
+The area, DRC, LVS and the VCL wiring come from the core's configuration in
+the CI sign-off of commit 658d578, from the extracted layout. The bitline and
+wordline wiring come from the extraction of the sign-off of commit 6315074,
+before the clamp's gate pass was redrawn. The LU.b and wide-metal figures
+come from the project's rule script (``make rules``), which the CI run of
+commit 658d578 ran on its GDS.
 
 .. figure:: husla_core.png
 
    The drawn core (array top right, drivers at its left edge, clamp,
    replica and bleed below), rendered with KLayout by
    ``doc/plot_layout.py`` from the GDS that ``make layout`` draws from
-   commit 30be9ff, the layout of every sign-off since commit 6315074.
+   commit 658d578.
 
 11 Benches and run time
 -----------------------

@@ -475,3 +475,15 @@ replica gap of 2.6 mV and a split of 817 mV. Failure 29 found a deck that
 stopped with the shunt and finished without it, so neither setting is taken
 for every run. A macro run that stops with "timestep too small" is now run
 once more with the shunt, and the log of the first run is kept beside it.
+
+40 Sense amplifier output still rising at the sample, ss_cold
+-------------------------------------------------------------
+
+The model bench's offset run at ss_cold stopped with an undecided column:
+with the XMP6 threshold moved by minus one sigma and a split of 2.76 mV,
+the latch had decided (OUT_BL at 1.08 V, OUT_BLB at 0 V) but Q stood at
+0.834 V, below the 0.8 VDD that a decision asked of it, at the 5.5 ns
+sample. So near the trip point the latch resolves late and the output
+latch was still rising. The run now asks Q only to be clear of mid-supply
+(above 0.55 or below 0.45 VDD) and on the latch's side, and the latch
+outputs keep their 0.8 and 0.2 VDD levels.

@@ -32,10 +32,10 @@ IREF_UA      = 4.0
 IREF_OHM     = "10meg"
 IREF_CAP     = "0.2p"
 METER_OHM    = "1g"
-STANDBY_DROP = 0.05   # V, standby hint of VCL below VDD
-SOLVER       = ".option klu reltol=1e-3"
 METER_LEAK   = "1n"
 VREP_PIN_CAP = "2p"
+STANDBY_DROP = 0.05   # V, standby hint of VCL below VDD
+SOLVER       = ".option klu reltol=1e-3"
 
 CHECKER = 0x5555
 
@@ -197,11 +197,10 @@ def _settings(state):
 
 
 def deck(cycles, vdd, stop, code=0, preload=None, probes=(), held=None, vrep_start=None,
-         flat=False, standby_drop=STANDBY_DROP):
+         flat=False):
     """Whole-macro transient: pins driven through PIN_R, Q loaded with one gate and 10 fF.
 
-    HELD holds CLK high from that cycle on. STANDBY_DROP places the hint of
-    VCL and the replica's clamp node below VDD.
+    HELD holds CLK high from that cycle on.
     """
     pins = _pins(cycles, held)
     for bit in range(3):
@@ -219,7 +218,7 @@ def deck(cycles, vdd, stop, code=0, preload=None, probes=(), held=None, vrep_sta
     # VCL and the replica's clamp node float in standby, held only by
     # leakage. At ss and -40 C every stepping method failed to find them,
     # so they are hinted at their standby drift level just below VDD.
-    hint = vdd - standby_drop
+    hint = vdd - STANDBY_DROP
     lines.append(f".nodeset v(xmacro.rde)=0 v(iref)=0.6 v({core_net('vcl', flat)})={hint:.4g} "
                  f"v({core_net('xrep.vclr', flat)})={hint:.4g}")
     if vrep_start is not None:
@@ -377,14 +376,13 @@ def warm_start(session, name, text, vdd):
 
 
 def run(session, name, cycles, code, preload=None, probes=(), temp=None, vdd=None,
-        stop=None, held=None, vrep_start=None, standby_drop=STANDBY_DROP, warm=False):
+        stop=None, held=None, vrep_start=None, warm=False):
     """A whole-macro run. WARM starts it from its own operating point at 27 C."""
     supply = session.vdd if vdd is None else vdd
     if stop is None:
         stop = rise(len(cycles) - 1) + CYCLE - 0.5e-9
     text, saved = deck(cycles, supply, stop, code=code, preload=preload, probes=probes,
-                       held=held, vrep_start=vrep_start, flat=flat_core(session),
-                       standby_drop=standby_drop)
+                       held=held, vrep_start=vrep_start, flat=flat_core(session))
     if warm:
         hint = next(line for line in text.splitlines() if line.startswith(".nodeset"))
         text = text.replace(hint, warm_start(session, f"{name}_warm", text, supply))
