@@ -487,3 +487,41 @@ sample. So near the trip point the latch resolves late and the output
 latch was still rising. The run now asks Q only to be clear of mid-supply
 (above 0.55 or below 0.45 VDD) and on the latch's side, and the latch
 outputs keep their 0.8 and 0.2 VDD levels.
+
+41 Sense amplifier energy and offset, second stages tried
+---------------------------------------------------------
+
+A read costs the sense amplifier 83.6 fJ at tt in a column deck with 16
+real cells, the real precharge, a 20 ns cycle and Q toggling into one
+sg13g2_inv_1 and 10 fF: 34.1 fJ in the latch supply switch, 23.5 fJ in the
+integrator reset and 26 fJ in the output stage. The same deck's ss_cold
+delay from SAE to Q at a 40 mV split is 0.638 ns rising and 0.732 ns
+falling. The integrator keeps a gain of about 2.6 only while the integrator
+nodes stay above about 0.75 V at tt, because the input pair leaves
+saturation once its drain falls a threshold below the bitline. Every
+second stage tried decided later than that or cost its saving back:
+
+- PMOS inputs on the integrator nodes feeding a PMOS and NMOS cross pair,
+  outputs cleared by an inverted SAE, set-reset hold latch and buffer:
+  69.5 fJ, 1.07 and 1.24 ns at ss_cold, and 17.8 mV sigma from the device
+  sensitivities at tt. The PMOS inputs at 1.0/0.50 carry no useful current
+  until the integrator nodes are near 0.55 V, where the integrator's gain
+  is about 0.4, so each of them moves the trip 2.5 times its threshold
+  shift.
+- The same with a 0.30/0.50 tail, 2.0/0.30 PMOS inputs and a NOR hold
+  latch: 62.2 fJ, and the outputs still start to rise only with the
+  integrator nodes at 0.54 V.
+- A StrongARM stage on the integrator nodes, started and the integrator
+  tail stopped by a delayed copy of SAE: 59.7 fJ, of which the integrator
+  took only 8.4 fJ, but the StrongARM's input devices pull the integrator
+  nodes down by about 0.3 V as their sources fall, the held difference
+  collapses, and the delay at tt grew from 0.44 to 0.62 ns or more.
+- Today's latch with a NAND hold latch of 0.30 and 0.40 um devices and an
+  inverter buffer on QB: 80.2 fJ, but 0.812 and 0.764 ns at ss_cold.
+- A slower enable inverter for the latch supply switch: 79.0 fJ with
+  0.668 and 0.762 ns at ss_cold.
+
+None was kept. A second stage that decides while the integrator is still
+saturated needs NMOS inputs on the integrator nodes and an integrator
+stopped at a fixed level, with a kickback that the held difference
+survives.
