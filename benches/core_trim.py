@@ -21,12 +21,12 @@ def deck(vdd, nets, slot):
     """The core's pins driven as the periphery drives them in a read held open.
 
     Every pin is driven through PIN_R with EDGE ramps. The bitlines stand at
-    VDD as the precharge leaves them. The TRIM pins step through the codes,
+    VDD as the precharge leaves them, and the wake-up boost (BST) stays off. The TRIM pins step through the codes,
     one every SLOT, and VREP carries the tester's load and meter.
     """
     stop = FIRST + len(CODES) * slot
     pins = {"rd": [(0.0, 0), (READ, 1)], "wlen": [(0.0, 0), (READ, 1)],
-            "rde": [(0.0, 0), (STANDBY, 1)], "wr": [(0.0, 0)],
+            "rde": [(0.0, 0), (STANDBY, 1)], "wr": [(0.0, 0)], "bst": [(0.0, 0)],
             "rs_n0": [(0.0, 1), (READ, 0)]}
     pins.update({f"rs_n{row}": [(0.0, 1)] for row in range(1, ROWS)})
     for bit in range(3):
@@ -42,7 +42,7 @@ def deck(vdd, nets, slot):
     bitlines = " ".join(f"bl{column}" for column in range(COLUMNS))
     complements = " ".join(f"blb{column}" for column in range(COLUMNS))
     selects = " ".join(f"rs_n{row}" for row in range(ROWS))
-    lines.append(f"XCORE {bitlines} {complements} {selects} rd wr rde wlen trim0 trim1 trim2 "
+    lines.append(f"XCORE {bitlines} {complements} {selects} rd wr rde wlen bst trim0 trim1 trim2 "
                  "iref vrep vdd vss husla_core")
     lines += [f"CVREP vrep 0 {macro.VREP_PIN_CAP}", f"RMETER vrep 0 {macro.METER_OHM}",
               f"IMETER vrep 0 {macro.METER_LEAK}"]

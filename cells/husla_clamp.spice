@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * husla_clamp.spice  trimmed PMOS clamp and bleed for VCL
 * ----------------------------------------------------------------------------
-.subckt husla_clamp VCL TRIM0 TRIM1 TRIM2 RDE IREF VDD VSS
+.subckt husla_clamp VCL TRIM0 TRIM1 TRIM2 RDE BST IREF VDD VSS
 
 * clamp segments, L 0.5u, 1u fingers
 * Cumulative widths 9, 12, 16, 22, 32, 48, 72 and 112 um give |VGS| steps of
@@ -19,10 +19,12 @@ XMC7 VCL G7 VDD VDD sg13_lv_pmos w=40u l=0.5u ng=40 as=8p   ad=8p   ps=53u  pd=5
 XMRI RDEN RDE VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMRP RDEN RDE VDD VDD sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 * wide pass, it discharges every selected gate into VCL
-* It sits in an n-well on VCL, free of body effect, and is 16 um wide. After
-* a write the gate line must come down from VDD to VCL within the half
-* cycle of RDE, which a 4 um pass on the VDD well left 28 mV short at ss_cold.
-XMGP GC   RDEN VCL VCL sg13_lv_pmos w=16u  l=0.13u as=5.44p  ad=5.44p  ps=32.68u pd=32.68u
+* It is 16 um wide, because after a write the gate line must come down from
+* VDD to VCL within the half cycle of RDE, which a 4 um pass on the VDD well
+* left 28 mV short at ss_cold. Its n-well is on GC, never below VCL, so no
+* p+ of the pass is forward biased in a write or standby, and GC is its
+* source when it conducts, which keeps it free of body effect.
+XMGP GC   RDEN VCL GC  sg13_lv_pmos w=16u  l=0.13u as=5.44p  ad=5.44p  ps=32.68u pd=32.68u
 XMGH GC   RDE  VDD VDD sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * thermometer decode of TRIM, static
@@ -109,6 +111,26 @@ XMB3 NB IREF VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB4 NB IREF VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bleed enable, on only with RDE
 XMBE VCL RDE NB VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* wake-up boost, about 64 uA mirrored from IREF while BST is high
+* Twelve 2.2u/1u units carry 5.5 to 8.2 uA each (ss_cold to ff_hot), where
+* the 2u/2u diode carries 4 uA, because the shorter channel raises their
+* threshold. They keep the gate area, and so the kick on IREF as BST
+* switches, at 26 um2 against 64 um2 for sixteen diode copies. The boost
+* needs no precision, because the clamp takes over once it ends.
+XMS1  NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+XMS2  NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+XMS3  NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+XMS4  NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+XMS5  NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+XMS6  NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+XMS7  NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+XMS8  NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+XMS9  NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+XMS10 NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+XMS11 NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+XMS12 NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+XMSE VCL BST NS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
 
 * VCL decoupling, 14u x 14u MIM for 0.3 pF
 XCV VCL VSS cap_cmim w=14u l=14u

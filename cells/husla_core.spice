@@ -4,11 +4,11 @@
 .subckt husla_core BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + RS_N0 RS_N1 RS_N2 RS_N3 RS_N4 RS_N5 RS_N6 RS_N7 RS_N8 RS_N9 RS_N10 RS_N11 RS_N12 RS_N13 RS_N14 RS_N15
-+ RD WR RDE WLEN TRIM0 TRIM1 TRIM2 IREF VREP VDD VSS
++ RD WR RDE WLEN BST TRIM0 TRIM1 TRIM2 IREF VREP VDD VSS
 
 * read wordline supply and replica
-XCLAMP VCL TRIM0 TRIM1 TRIM2 RDE IREF VDD VSS husla_clamp
-XREP   VREP TRIM0 TRIM1 TRIM2 RDE WLEN IREF VDD VSS husla_replica
+XCLAMP VCL TRIM0 TRIM1 TRIM2 RDE BST IREF VDD VSS husla_clamp
+XREP   VREP TRIM0 TRIM1 TRIM2 RDE WLEN BST IREF VDD VSS husla_replica
 
 * wordline drivers
 XDRV0  RS_N0  RD WR WL0  VCL VDD VSS husla_wl_driver

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * husla_replica.spice  replica clamp, driver and dummy wordline
 * ----------------------------------------------------------------------------
-.subckt husla_replica VREP TRIM0 TRIM1 TRIM2 RDE WLEN IREF VDD VSS
+.subckt husla_replica VREP TRIM0 TRIM1 TRIM2 RDE WLEN BST IREF VDD VSS
 
 * IREF diode for both bleed mirrors
 XMD IREF IREF VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -11,7 +11,7 @@ XMD IREF IREF VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XCIR IREF VSS cap_cmim w=26u l=26u
 
 * full-size copy of the clamp, bleed and decoupling
-XCLAMP VCLR TRIM0 TRIM1 TRIM2 RDE IREF VDD VSS husla_clamp
+XCLAMP VCLR TRIM0 TRIM1 TRIM2 RDE BST IREF VDD VSS husla_clamp
 
 * select, WLEN in a read
 XMSN1 RSR_N WLEN VS  VSS sg13_lv_nmos w=0.8u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
@@ -21,6 +21,27 @@ XMSP2 RSR_N RDE  VDD VDD sg13_lv_pmos w=0.4u l=0.13u as=0.136p ad=0.136p ps=1.48
 
 * driver, read pull-up only
 XDRV RSR_N RDE VSS DWL VCLR VDD VSS husla_wl_driver
+
+* dummy read pull-ups, the 15 unselected rows
+* VCL carries 16 read pull-ups with their wells and drains, the replica's
+* node one. These copies, off and with the drain low as an unselected row
+* holds it, give VCLR the same leakage and junction load, so both nodes park
+* at one standby level and fall alike at wake-up.
+XMPD01 VSS VDD VCLR VCLR sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPD02 VSS VDD VCLR VCLR sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPD03 VSS VDD VCLR VCLR sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPD04 VSS VDD VCLR VCLR sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPD05 VSS VDD VCLR VCLR sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPD06 VSS VDD VCLR VCLR sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPD07 VSS VDD VCLR VCLR sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPD08 VSS VDD VCLR VCLR sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPD09 VSS VDD VCLR VCLR sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPD10 VSS VDD VCLR VCLR sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPD11 VSS VDD VCLR VCLR sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPD12 VSS VDD VCLR VCLR sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPD13 VSS VDD VCLR VCLR sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPD14 VSS VDD VCLR VCLR sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
+XMPD15 VSS VDD VCLR VCLR sg13_lv_pmos w=5u l=0.13u as=1.7p ad=1.7p ps=10.68u pd=10.68u
 
 * dummy wordline, 18 access gates
 * Half the gates sit over a low node as a stored 0 does, the other half

@@ -380,7 +380,7 @@ namespace eval supply {
     variable pitch   0.44
     variable track   0.44
     variable wide    {VDD 1.0 VSS 1.0 VCL 1.0 VCLR 1.0}
-    variable ports   {VCL VREP TRIM0 TRIM1 TRIM2 RDE WLEN IREF VDD VSS}
+    variable ports   {VCL VREP TRIM0 TRIM1 TRIM2 RDE WLEN BST IREF VDD VSS}
     variable apart   {VCL VCLR}
     variable held    {DWL 17.82}
     variable fingers {9 3 4 6 10 16 24 40}
@@ -658,6 +658,17 @@ proc supply::bleed {} {
     return [list n $items]
 }
 
+# Boost mirrors of both clamps, interleaved, with a tap between two chains
+proc supply::boost {} {
+    set items {{tap VSS}}
+    foreach half {0 1} {
+        set nets {VSS}
+        foreach side {M R M R M R} {lappend nets IREF $side.NS IREF VSS}
+        lappend items [list 2.2 1.0 $nets] {tap VSS}
+    }
+    return [list n $items]
+}
+
 # Read enable, thermometer decode and gate switches of one clamp
 proc supply::logic {p vcl} {
     set n [list {tap VSS} \
@@ -676,6 +687,7 @@ proc supply::logic {p vcl} {
         [list 0.3 0.13 [list $p.TP4 $p.TN4 VSS $p.TN5 $p.TP5]] \
         [list 0.3 0.13 [list $p.TP6 $p.TN6 VSS]] \
         [list 1.0 0.13 [list $vcl RDE $p.NB]] \
+        [list 1.0 0.13 [list $p.NS BST $vcl BST $p.NS]] \
         {tap VSS}]
     set decode [list {tap VDD} \
         [list 1.0 0.13 [list $p.RDEN RDE VDD]] \
@@ -693,7 +705,7 @@ proc supply::logic {p vcl} {
         [list 0.6 0.13 [list $p.TP4 $p.TN4 VDD $p.TN5 $p.TP5]] \
         [list 0.6 0.13 [list $p.TP6 $p.TN6 VDD]] \
         {tap VDD}]
-    # The gate pass stands last, in an n-well of its own on the clamp node.
+    # The gate pass stands last, in an n-well of its own on the gate line.
     set switch [list {tap VDD} \
         [list 1.0 0.13 [list $p.GC RDE VDD]] \
         [list 1.0 0.13 [list $p.G1 $p.TN0 $p.GC $p.TN1 $p.G2]] \
@@ -706,15 +718,15 @@ proc supply::logic {p vcl} {
         [list 0.3 0.13 [list $p.G7 $p.TP6 VDD]] \
         {tap VDD} \
         {well} \
-        [list tap $vcl] \
+        [list tap $p.GC] \
         [list 2.0 0.13 [list $vcl $p.RDEN $p.GC $p.RDEN $vcl $p.RDEN $p.GC $p.RDEN $vcl \
                              $p.RDEN $p.GC $p.RDEN $vcl $p.RDEN $p.GC $p.RDEN $vcl]] \
-        [list tap $vcl]]
+        [list tap $p.GC]]
     return [list [list n $n] [list p $decode] [list p $switch]]
 }
 
-# Replica select NAND, its driver copy and the dummy wordline gates. The
-# driver's read pull-up sits in its own n-well on VCLR.
+# Replica select NAND, its driver copy, the dummy read pull-ups and the
+# dummy wordline gates. The pull-ups sit in their own n-well on VCLR.
 # There are fewer dummy gates than a row's 32, because the replica driver's
 # wiring is heavier than a real driver's and the two loads are matched in
 # total. The first piece of the test pin resistor lies in the spare length
@@ -752,6 +764,11 @@ proc supply::replica {} {
         {tap VCLR} \
         {2.5 0.13 {DWL PUR_N VCLR PUR_N DWL}} \
         {tap VCLR}]
+    foreach drains {8 7} {
+        set nets {VCLR}
+        for {set k 0} {$k < $drains} {incr k} {lappend nets VDD VSS VDD VCLR}
+        lappend p [list 2.5 0.13 $nets] {tap VCLR}
+    }
     return [list [list n $n] [list p $p]]
 }
 
@@ -877,6 +894,7 @@ proc draw_husla_supply {} {
 
     # dry run for the stubs, which do not depend on the row height
     tech lock *
+    set rows [linsert $rows 5 [supply::boost]]
     set netrows [dict create]
     set width 0.0
     set logic 0.0
@@ -1001,7 +1019,7 @@ proc draw_supply_block {} {
     select top cell
     lassign [box values] left bottom right top
     set ports [dict create]
-    foreach net {VCL VREP TRIM0 TRIM1 TRIM2 RDE WLEN IREF VDD VSS} {
+    foreach net {VCL VREP TRIM0 TRIM1 TRIM2 RDE WLEN BST IREF VDD VSS} {
         findlabel $net
         dict set ports $net [lindex [box values] 0] [lindex [box values] 2]
     }
@@ -1053,7 +1071,7 @@ proc draw_supply_block {} {
     }
 
     # the remaining ports on the block's own columns
-    foreach net {VREP TRIM0 TRIM1 TRIM2 RDE WLEN IREF} {
+    foreach net {VREP TRIM0 TRIM1 TRIM2 RDE WLEN BST IREF} {
         lassign [dict get $ports $net] x1 x2
         pin $net m3 $x1 -4.4 $x2 -4.0
     }
