@@ -5,7 +5,7 @@
 + D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + A_R0 A_R1 A_R2 A_R3
 + D_R0 D_R1 D_R2 D_R3 D_R4 D_R5 D_R6 D_R7 D_R8 D_R9 D_R10 D_R11 D_R12 D_R13 D_R14 D_R15
-+ RDE RD WR WLEN PRE_N SAE WRE VDD VSS
++ RDE RD WR WLEN PRE_N SAE WRE BST VDD VSS
 
 * falling-edge mode registers
 XIREAD  read_next    WE           CS           VDD VSS sg13g2_nor2b_1
@@ -13,10 +13,12 @@ XICLK   clk_n        CLK          VDD VSS sg13g2_inv_1
 XFCS    cs_f         cs_f_n       clk_n        CS           VDD VDD VSS sg13g2_dfrbp_1
 * The read-mode register is clocked only while CS, CS_F or the read mode
 * itself is high. It still takes the edge that samples CS low, so RDE falls as
-* before and the register then stops in standby. CS_F falls while clk_n is
-* high, which ends that clock pulse early but makes no rising edge.
+* before and the register then stops in standby. The enable passes a latch
+* that is open only while CLK is high. Taken directly, a CS edge in the low
+* phase of a standby cycle made a rising clock edge mid-phase, racing the
+* read mode's data from the same CS edge.
 XOREAD  read_enable  CS           cs_f         read_mode    VDD VSS sg13g2_or3_1
-XGREAD  read_clock   clk_n        read_enable  VDD VSS sg13g2_and2_1
+XGREAD  read_clock   clk_n        read_enable  VDD VSS sg13g2_lgcp_1
 XFREAD  read_mode    read_mode_n  read_clock   read_next    VDD VDD VSS sg13g2_dfrbp_1
 * CS_F and not RDE is the write mode, so no third register runs in standby
 XIWM    write_mode   read_mode    cs_f         VDD VSS sg13g2_nor2b_1
@@ -201,12 +203,19 @@ XBWLEN  WLEN         wlen_phase   VDD VSS sg13g2_buf_2
 * WRE waits for wlen_phase and two more gates, by which time D_R has settled
 * behind the data latches at every corner, so the write drivers never pull a
 * bitline for the previous word.
-XMNE1   wre_d1       wlen_phase   VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* The first stage is gated by the write mode, so the delay stands still in
+* reads. The write mode is nearest the output. The wlen_phase device keeps
+* its width, so WLEN carries no more load than before.
+XMNE1   wre_d1       write_mode   wre_s        VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNE1B  wre_s        wlen_phase   VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPE1   wre_d1       wlen_phase   VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPE1B  wre_d1       write_mode   VDD          VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMNE2   wre_ready    wre_d1       VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPE2   wre_ready    wre_d1       VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XGWRE   write_phase  CLK          write_mode   wre_ready    VDD VSS sg13g2_and3_1
-XBWRE   WRE          write_phase  VDD VSS sg13g2_buf_4
+* The write drivers' gates need no more than buf_2, because WRE rises after
+* D_R and falls well before PRE_N.
+XBWRE   WRE          write_phase  VDD VSS sg13g2_buf_2
 
 * precharge held off until the wordline has fallen
 * Only the falling edge of gclk is timed. Each stage has one switching device
@@ -297,6 +306,63 @@ XMPSA   sense_n      sense_late   VDD          VDD  sg13_lv_pmos w=0.80u l=0.13u
 XMPSB   sense_n      read_phase   VDD          VDD  sg13_lv_pmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
 XMNSD   SAE          sense_n      VSS          VSS  sg13_lv_nmos w=2.00u l=0.13u as=0.680p ad=0.680p ps=4.68u pd=4.68u
 XMPSD   SAE          sense_n      VDD          VDD  sg13_lv_pmos w=4.00u l=0.13u as=1.360p ad=1.360p ps=8.68u pd=8.68u
+
+* wake-up boost
+* BST is a single pulse when RDE rises with a standby cycle since RDE was
+* last high, while VCL still stands at its standby drift. CS_F in the gate
+* keeps it low at the falling edge that enters standby, where CS_F falls
+* before the read mode. The latch is set in standby and cleared by the end
+* of the pulse, so in steady access only the read-mode gate below switches.
+XLSTA   stale        boost_late   stale_n      VDD VSS sg13g2_nor2_1
+XLSTB   stale_n      cs_f_n       stale        VDD VSS sg13g2_nor2_1
+* read mode nearest VSS, so it moves no charge while the latch is clear
+XMNBA   boost_n      stale        boost_s1     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNBB   boost_s1     cs_f         boost_s2     VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMNBC   boost_s2     read_mode    VSS          VSS  sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPBA   boost_n      stale        VDD          VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPBB   boost_n      cs_f         VDD          VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMPBC   boost_n      read_mode    VDD          VDD  sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* BST width, three stages timed on the wake-up edge as in the SAE chain
+* The middle stage is one long device. Stacked stages alone slowed 2.1 times
+* from ff_hot to ss_cold, and the pulse must last 3 ns at ff_hot yet end 2 ns
+* before the next CLK edge at ss_cold.
+* delay load
+XMCB1N  VSS           boost_d1     VSS          VSS  sg13_lv_nmos w=1.00u l=1.60u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMCB1P  VDD           boost_d1     VDD          VDD  sg13_lv_pmos w=1.00u l=1.60u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMPB10  boost_d1      boost_n      boost_d1_p1  VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* always on, sets the current
+XMPB11  boost_d1_p1   VSS          boost_d1_p2  VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPB12  boost_d1_p2   VSS          boost_d1_p3  VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPB13  boost_d1_p3   VSS          boost_d1_p4  VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPB14  boost_d1_p4   VSS          boost_d1_p5  VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPB15  boost_d1_p5   VSS          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* reset
+XMNB10  boost_d1      boost_n      VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* delay load
+XMCB2N  VSS           boost_d2     VSS          VSS  sg13_lv_nmos w=1.00u l=1.60u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMCB2P  VDD           boost_d2     VDD          VDD  sg13_lv_pmos w=1.00u l=1.60u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMNB20  boost_d2      boost_d1     VSS          VSS  sg13_lv_nmos w=0.30u l=0.80u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* reset
+XMPB20  boost_d2      boost_d1     VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* delay load
+XMCB3N  VSS           boost_late   VSS          VSS  sg13_lv_nmos w=1.00u l=1.60u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMCB3P  VDD           boost_late   VDD          VDD  sg13_lv_pmos w=1.00u l=1.60u as=0.340p ad=0.340p ps=2.68u pd=2.68u
+XMPB30  boost_late    boost_d2     boost_late_p1 VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* always on, sets the current
+XMPB31  boost_late_p1 VSS          boost_late_p2 VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPB32  boost_late_p2 VSS          boost_late_p3 VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPB33  boost_late_p3 VSS          boost_late_p4 VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPB34  boost_late_p4 VSS          boost_late_p5 VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMPB35  boost_late_p5 VSS          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* reset
+XMNB30  boost_late    boost_d2     VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* BST driver, NOR of boost_n and boost_late, for two enable gates and wire
+XMPBD1  bst_p         boost_late   VDD          VDD  sg13_lv_pmos w=1.50u l=0.13u as=0.510p ad=0.510p ps=3.68u pd=3.68u
+XMPBD2  BST           boost_n      bst_p        VDD  sg13_lv_pmos w=1.50u l=0.13u as=0.510p ad=0.510p ps=3.68u pd=3.68u
+XMNBD1  BST           boost_n      VSS          VSS  sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
+XMNBD2  BST           boost_late   VSS          VSS  sg13_lv_nmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
 
 * clock and strobe wiring
 CCLK    CLK          VSS 5f
