@@ -8,6 +8,10 @@ ROWS = 16
 COLUMNS = 16
 CONTROL_WIRE_FF = 30
 ROW_SELECT_WIRE_FF = 5
+# Strobes into the drawn core carry only their wire up to the core's edge,
+# because the extraction holds the rest (65, 24 and 27.7 fF on RDE, RD
+# and WR).
+CORE_STROBE_WIRE_FF = 10
 
 
 def bus(name, width):
@@ -26,20 +30,22 @@ def netlist():
         "",
         "* control and row decode",
         f"XCTRL CLK CS WE {address} {data} {bus('A_R', 4)} {bus('D_R', COLUMNS)} "
-        "RDE RD WR WLEN PRE_N SAE WRE VDD VSS husla_control",
+        "RDE RD WR WLEN PRE_N SAE WRE BST VDD VSS husla_control",
         f"XDEC {bus('A_R', 4)} WLEN {bus('RS_N', ROWS)} VDD VSS husla_decoder",
         "",
         "* drawn core: array, wordline drivers, clamp and replica",
         f"XCORE {bus('BL', COLUMNS)} {bus('BLB', COLUMNS)} {bus('RS_N', ROWS)} "
-        f"RD WR RDE WLEN {trim} IREF VREP VDD VSS husla_core",
+        f"RD WR RDE WLEN BST {trim} IREF VREP VDD VSS husla_core",
         "", "* columns"]
     for column in range(COLUMNS):
         lines.append(f"XPRE{column} BL{column} BLB{column} PRE_N VDD husla_precharge")
         lines.append(f"XWD{column} BL{column} BLB{column} D_R{column} WRE VSS VDD husla_write_driver")
         lines.append(f"XSA{column} BL{column} BLB{column} SAE Q{column} VDD VSS husla_sense_amp")
     lines += ["", "* wire loads"]
-    for net in ("RD", "WR", "WRE", "PRE_N", "SAE", "WLEN", "RDE"):
+    for net in ("WRE", "PRE_N", "SAE", "WLEN"):
         lines.append(f"CW_{net} {net} VSS {CONTROL_WIRE_FF}f")
+    for net in ("RD", "WR", "RDE", "BST"):
+        lines.append(f"CW_{net} {net} VSS {CORE_STROBE_WIRE_FF}f")
     for row in range(ROWS):
         lines.append(f"CW_RS{row} RS_N{row} VSS {ROW_SELECT_WIRE_FF}f")
     lines.append(".ends husla_macro")

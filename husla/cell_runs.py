@@ -251,7 +251,7 @@ def bitline_capacitance(session, standby_drop=macro.STANDBY_DROP):
     # core, every row deselected and the clamp off
     bitlines = " ".join(f"bl{bit}" for bit in range(16)) + " " + " ".join(f"blb{bit}" for bit in range(16))
     rows = " ".join("vdd" for _ in range(16))
-    lines.append(f"XCORE {bitlines} {rows} low low low low low low low iref vrep vdd vss husla_core")
+    lines.append(f"XCORE {bitlines} {rows} low low low low low low low low iref vrep vdd vss husla_core")
     lines += [f"VHOLD{side}{bit} {side}{bit} 0 {{vdd}}" for bit in range(2, 16) for side in ("bl", "blb")]
 
     # the two columns under test
@@ -267,10 +267,11 @@ def bitline_capacitance(session, standby_drop=macro.STANDBY_DROP):
             level = vdd if (value >> bit) & 1 else 0.0
             state.append((macro.core_net(f"xarray.xr{word}c{bit}.q", flat, prefix="xcore"), level))
             state.append((macro.core_net(f"xarray.xr{word}c{bit}.qb", flat, prefix="xcore"), vdd - level))
+    drift = vdd - standby_drop
+    state += [(macro.core_net("vcl", flat, prefix="xcore"), drift),
+              (macro.core_net("xrep.vclr", flat, prefix="xcore"), drift)]
     lines.append(".ic " + " ".join(f"v({node})={level:.4g}" for node, level in state))
-    hint = vdd - standby_drop
-    lines.append(f".nodeset v(iref)=0.6 v({macro.core_net('vcl', flat, prefix='xcore')})={hint:.4g} "
-                 f"v({macro.core_net('xrep.vclr', flat, prefix='xcore')})={hint:.4g}")
+    lines.append(".nodeset v(iref)=0.6")
 
     high, low = (vdd - fall for fall in BITLINE_FALL)
     lines += [".control", "save v(bl0) v(bl1)", "tran 0.1n 5n 0 0.05n"]

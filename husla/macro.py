@@ -34,7 +34,7 @@ IREF_CAP     = "0.2p"
 METER_OHM    = "1g"
 METER_LEAK   = "1n"
 VREP_PIN_CAP = "2p"
-STANDBY_DROP = 0.05   # V, standby hint of VCL below VDD
+STANDBY_DROP = 0.05   # V, standby drift of VCL below VDD
 SOLVER       = ".option klu reltol=1e-3"
 
 CHECKER = 0x5555
@@ -42,9 +42,15 @@ CHECKER = 0x5555
 
 @dataclass
 class Cycle:
+    """One clock cycle. CS_LOW_PHASE moves CS to that level in the cycle's low phase."""
     op: str = "standby"
     address: int = 0
     data: int = 0
+    cs_low_phase: int | None = None
+
+
+# CS moved in a low phase, after the falling edge that samples it
+LOW_PHASE_DELAY = 3e-9
 
 
 def checker(address, inverse=False):
@@ -136,11 +142,14 @@ def _pins(cycles, clock_high_from=None):
     for index, cycle in enumerate(cycles):
         time = 0.0 if index == 0 else rise(index - 1) + SETTLE
         pins["cs"].append((time, int(cycle.op != "standby")))
+        if cycle.cs_low_phase is not None:
+            pins["cs"].append((rise(index) + CYCLE / 2 + LOW_PHASE_DELAY, cycle.cs_low_phase))
         pins["we"].append((time, int(cycle.op == "write")))
         for bit in range(4):
             pins[f"a{bit}"].append((time, (cycle.address >> bit) & 1))
         for bit in range(BITS):
             pins[f"d{bit}"].append((time, (cycle.data >> bit) & 1))
+    pins["cs"].sort(key=lambda change: change[0])
     clock = [(0.0, 0)]
     for index in range(len(cycles)):
         clock.append((rise(index), 1))
@@ -197,10 +206,11 @@ def _settings(state):
 
 
 def deck(cycles, vdd, stop, code=0, preload=None, probes=(), held=None, vrep_start=None,
-         flat=False):
+         flat=False, free_clamp=False):
     """Whole-macro transient: pins driven through PIN_R, Q loaded with one gate and 10 fF.
 
-    HELD holds CLK high from that cycle on.
+    HELD holds CLK high from that cycle on. FREE_CLAMP leaves the clamp
+    nodes to the operating point instead of setting them.
     """
     pins = _pins(cycles, held)
     for bit in range(3):
@@ -215,12 +225,21 @@ def deck(cycles, vdd, stop, code=0, preload=None, probes=(), held=None, vrep_sta
     for register in ("xfcs", "xfread"):
         state += [(f"{control}.{register}.{node}", level)
                   for node, level in (("net4", 0.0), ("net6", vdd), ("net5", 0.0), ("net2", vdd))]
+    state += [(f"{control}.xgread.int_gate", 0.0), (f"{control}.xgread.net1", vdd)]
     # VCL and the replica's clamp node float in standby, held only by
-    # leakage. At ss and -40 C every stepping method failed to find them,
-    # so they are hinted at their standby drift level just below VDD.
-    hint = vdd - STANDBY_DROP
-    lines.append(f".nodeset v(xmacro.rde)=0 v(iref)=0.6 v({core_net('vcl', flat)})={hint:.4g} "
-                 f"v({core_net('xrep.vclr', flat)})={hint:.4g}")
+    # leakage. At ss and -40 C no stepping method found them, with the gate
+    # pass's well on the gate line not even through a hint, so both start
+    # set at their standby drift just below VDD, the worst case of a long
+    # standby for the first read.
+    # A deck that measures leakage leaves them free, hinted only, so that
+    # their drift draws no current of its own.
+    drift = vdd - STANDBY_DROP
+    clamp_nodes = [(core_net("vcl", flat), drift), (core_net("xrep.vclr", flat), drift)]
+    if free_clamp:
+        lines.append(".nodeset v(xmacro.rde)=0 v(iref)=0.6 " + _settings(clamp_nodes))
+    else:
+        state += clamp_nodes
+        lines.append(".nodeset v(xmacro.rde)=0 v(iref)=0.6")
     if vrep_start is not None:
         state.append(("vrep", vrep_start))
     lines.append(".ic " + _settings(state))

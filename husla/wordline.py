@@ -38,9 +38,9 @@ VRS  rss   0 0
 RRS  rss   rs_n 1k
 VWL  wlens 0 {vdd}
 RWL  wlens wlen 1k
-XCLAMP vcl trim0 trim1 trim2 rde iref vdd vss husla_clamp
+XCLAMP vcl trim0 trim1 trim2 rde vss iref vdd vss husla_clamp
 XDRV   rs_n rd wr wl vcl vdd vss husla_wl_driver
-XREP   vrep trim0 trim1 trim2 rde wlen iref vdd vss husla_replica
+XREP   vrep trim0 trim1 trim2 rde wlen vss iref vdd vss husla_replica
 CVREP  vrep 0 LOAD
 """.replace("LOAD", VREP_LOAD)
 

@@ -11,7 +11,7 @@ XMA1 BL  WL Q   VSS sg13_lv_nmos w=0.30u l=0.13u
 XMP1 Q   QB VDD VDD sg13_lv_pmos w=0.15u l=0.15u
 .ends husla_bitcell"""
 
-CLAMP = ".subckt husla_clamp VCL TRIM0 TRIM1 TRIM2 RDE IREF VDD VSS\n" + "\n".join(
+CLAMP = ".subckt husla_clamp VCL TRIM0 TRIM1 TRIM2 RDE BST IREF VDD VSS\n" + "\n".join(
     f"XMC{index} VCL G{index} VDD VDD sg13_lv_pmos w={width}u l=0.5u"
     for index, width in enumerate([9, 3, 4, 6, 10, 16, 24, 40])) + "\nXMB1 NB IREF VSS VSS sg13_lv_nmos w=2u l=2u\n.ends"
 
