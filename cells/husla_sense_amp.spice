@@ -38,15 +38,23 @@ XMN9  SET_N   OUT_BL  VSS     VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.10
 XMP8  RESET_N OUT_BLB VDD     VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMN10 RESET_N OUT_BLB VSS     VSS sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* output latch, NAND pair, holds Q while SAE is low
-XMP9  Q       SET_N   VDD     VDD sg13_lv_pmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMP10 Q       QB      VDD     VDD sg13_lv_pmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMN11 Q       SET_N   NQ      VSS sg13_lv_nmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMN12 NQ      QB      VSS     VSS sg13_lv_nmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* output latch, NAND pair, holds QH while SAE is low
+* The QH side drives only the QB gates, so it is narrow.
+XMP9  QH      SET_N   VDD     VDD sg13_lv_pmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMP10 QH      QB      VDD     VDD sg13_lv_pmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMN11 QH      SET_N   NQ      VSS sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
+XMN12 NQ      QB      VSS     VSS sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.136p ps=1.48u pd=1.48u
 XMP11 QB      RESET_N VDD     VDD sg13_lv_pmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMP12 QB      Q       VDD     VDD sg13_lv_pmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMN13 QB      RESET_N NQB     VSS sg13_lv_nmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
-XMN14 NQB     Q       VSS     VSS sg13_lv_nmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMP12 QB      QH      VDD     VDD sg13_lv_pmos w=0.80u l=0.13u as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XMN13 QB      RESET_N NQB     VSS sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+XMN14 NQB     QH      VSS     VSS sg13_lv_nmos w=1.20u l=0.13u as=0.408p ad=0.408p ps=3.08u pd=3.08u
+
+* Q buffer
+* The pin is driven from QB by an inverter of its own, so a load on Q
+* never reaches the hold latch. The QB pull-down and the buffer's PMOS are
+* wide, because a rising Q passes through QH and QB before the buffer.
+XMP13 Q       QB      VDD     VDD sg13_lv_pmos w=1.60u l=0.13u as=0.544p ad=0.544p ps=3.88u pd=3.88u
+XMN15 Q       QB      VSS     VSS sg13_lv_nmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * internal wiring
 C1    TAIL    VSS 0.5f
@@ -59,4 +67,5 @@ C7    OUT_BLB VSS 1.0f
 C8    SET_N   VSS 0.5f
 C9    RESET_N VSS 0.5f
 C10   QB      VSS 0.5f
+C11   QH      VSS 0.5f
 .ends husla_sense_amp

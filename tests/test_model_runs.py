@@ -44,7 +44,7 @@ def test_sizes_of_the_sense_amplifier():
     assert sizes["XMN2"] == ("sg13_lv_nmos", pytest.approx(4.0), pytest.approx(0.26), 1.0)
     assert sizes["XMP5"] == ("sg13_lv_pmos", pytest.approx(1.5), pytest.approx(0.20), 1.0)
     assert sizes["XMN5"][1:3] == (pytest.approx(0.60), pytest.approx(0.15))
-    assert len(sizes) == 26
+    assert len(sizes) == 28
 
 
 def test_sizes_in_nanometres_and_multiplier():
