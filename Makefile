@@ -12,7 +12,8 @@ GDS     := build/layout/husla_core.gds
 
 BENCHES := march_full march_inverse march_rows power standby trim snm write_margin sense_offset model
 
-.PHONY: all netlists layout test main signoff plots core_trim crossings trim-mismatch standby-mismatch model-sweep $(BENCHES)
+.PHONY: all netlists layout test main signoff plots core_trim crossings trim-mismatch standby-mismatch model-sweep \
+        power-breakdown $(BENCHES)
 
 all: test
 
@@ -89,6 +90,10 @@ trim-mismatch: $(VENV)/ready netlists layout
 standby-mismatch: $(VENV)/ready netlists layout
 	$(RECORDS) standby --corner ff_hot --samples 10 -j 4 --out build/standby_mismatch
 	$(PYTHON) records/mismatch_summary.py build/standby_mismatch/spec/values.csv standby_mismatch
+
+# supply current of each block type on the power workload, at tt
+power-breakdown: $(VENV)/ready netlists layout
+	$(RECORDS) power_breakdown --corner tt --out build/power_breakdown
 
 # model curves against supply and temperature, at tt
 model-sweep: $(VENV)/ready netlists layout

@@ -26,15 +26,86 @@ def end_rows():
     """Rows 0 and 15 in both polarities, the first read straight out of standby.
 
     The rows start holding the inverse pattern, so the first two reads check
-    a state that no write of this run made.
+    a state that no write of this run made. CS rises in the low phase of
+    the first standby cycle, too late for the second, which must stay a
+    standby cycle, and it drops in the low phase of a read that is followed
+    by another read, which must still run.
     """
     preload = {row: macro.checker(row, inverse=True) for row in ROWS}
-    cycles = [Cycle("standby"), Cycle("read", 0), Cycle("read", 15)]
+    cycles = [Cycle("standby", cs_low_phase=1), Cycle("standby"), Cycle("read", 0), Cycle("read", 15)]
     cycles += [Cycle("write", row, macro.checker(row)) for row in ROWS]
-    cycles += [Cycle("read", 15), Cycle("read", 0)]
+    cycles += [Cycle("read", 15, cs_low_phase=0), Cycle("read", 0)]
     cycles += [Cycle("write", row, macro.checker(row, inverse=True)) for row in ROWS]
     cycles += [Cycle("read", 0), Cycle("read", 15)]
     return cycles, preload
+
+
+def late_standby_cycles(cycles):
+    """Standby cycles entered with CS already high, after a low-phase rise."""
+    return [index for index in range(1, len(cycles))
+            if cycles[index].op == "standby" and cycles[index - 1].cs_low_phase == 1]
+
+
+def held_output_errors(time, vectors, cycles, vdd):
+    """Q bits that moved through a standby cycle, from its rising edge to the next one."""
+    errors = 0
+    for index in late_standby_cycles(cycles):
+        start, stop = macro.rise(index) - 1e-9, macro.rise(index + 1)
+        window = (time >= start) & (time <= stop)
+        if window.sum() < 3:
+            raise SimulationError(f"too few samples in standby cycle {index}")
+        for bit in range(macro.BITS):
+            signal = vectors[f"v(q{bit})"][window]
+            if np.ptp(signal) > vdd / 2:
+                errors += 1
+    return errors
+
+
+def final_words(cycles, preload):
+    """Every word's content at the end of the run."""
+    memory = macro.power_up(preload)
+    for cycle in cycles:
+        if cycle.op == "write":
+            memory[cycle.address] = cycle.data
+    return memory
+
+
+def cell_errors(time, vectors, names, memory, vdd):
+    """Cells whose node Q does not hold the expected bit at the end of the run."""
+    errors = 0
+    for word, value in memory.items():
+        for bit in range(macro.BITS):
+            level = vectors[names[f"cell{word}_{bit}"]][-1]
+            if (level > vdd / 2) != bool((value >> bit) & 1):
+                errors += 1
+    return errors
+
+
+def boosts(time, vectors, cycles, vdd):
+    """Wake-up boosts where the clamp was stale, and misfires anywhere else.
+
+    The clamp is stale from a standby cycle until the next read. A boost
+    belongs to the access whose RDE edge it follows, so each access is
+    searched from the falling edge before it to its own falling edge. A
+    boost is due only before a read with the clamp stale.
+    """
+    misfires, wakeups, stale = 0, 0, True
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "standby":
+            stale = True
+            continue
+        start = macro.rise(index) - macro.CYCLE / 2
+        window = (time >= start) & (time <= start + macro.CYCLE)
+        if window.sum() < 3:
+            raise SimulationError(f"too few BST samples before cycle {index}")
+        if np.max(vectors["v(xmacro.bst)"][window]) > vdd / 2:
+            if cycle.op == "read" and stale:
+                wakeups += 1
+            else:
+                misfires += 1
+        if cycle.op == "read":
+            stale = False
+    return misfires, wakeups
 
 
 def expected_words(cycles, preload):
@@ -151,7 +222,11 @@ def main(pattern):
     words = sorted({cycle.address for cycle in cycles if cycle.op in ("read", "write")})
     names = {f"wl{word}": f"v({macro.core_net(f'wl{word}', flat)})" for word in words}
     names["xrep.dwl"] = f"v({macro.core_net('xrep.dwl', flat)})"
-    probes = ["v(xmacro.sae)", "v(xmacro.pre_n)"] + sorted(set(names.values()))
+    if pattern == "rows":
+        for word in range(macro.WORDS):
+            for bit in range(macro.BITS):
+                names[f"cell{word}_{bit}"] = f"v({macro.core_net(f'xarray.xr{word}c{bit}.q', flat)})"
+    probes = ["v(xmacro.sae)", "v(xmacro.pre_n)", "v(xmacro.bst)"] + sorted(set(names.values()))
     probes += [f"v(xmacro.{side}{bit})" for bit in range(macro.BITS) for side in ("bl", "blb")]
     time, vectors = macro.run(session, f"march_{pattern}", cycles, code, preload=preload, probes=probes)
 
@@ -166,6 +241,13 @@ def main(pattern):
     figure("split_mv", smallest_split(time, vectors, cycles, session.vdd) * 1e3)
     figure("wl_overshoot_mv", wordline_overshoot(time, vectors, cycles, names, session.vdd) * 1e3)
     figure("precharge_gap_ps", precharge_gap(time, vectors, cycles, names, session.vdd) * 1e12)
+    misfires, wakeups = boosts(time, vectors, cycles, session.vdd)
+    figure("boost_misfires", misfires)
+    figure("boost_wakeups", wakeups)
+    if pattern == "rows":
+        held = held_output_errors(time, vectors, cycles, session.vdd)
+        cells = cell_errors(time, vectors, names, final_words(cycles, preload), session.vdd)
+        figure("mode_change_errors", held + cells)
 
 
 if __name__ == "__main__":

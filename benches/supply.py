@@ -4,14 +4,18 @@
 # ----------------------------------------------------------------------------
 import re
 import sys
+from pathlib import Path
 
 import numpy as np
 
-from husla import macro
+from husla import cells, macro
 from husla.macro import Cycle
 from husla.ngspice import Session, SimulationError, figure
 
 ACTIVE_WORDS    = 5
+# The first pair wakes the clamps from standby, a charge the datasheet
+# gives on its own, so the steady alternation is averaged from the second.
+STEADY_FROM     = 3
 STANDBY_CYCLES  = 6
 STANDBY_AVERAGE = 3
 STOPPED_AFTER   = 2
@@ -40,9 +44,96 @@ def active(session):
     cycles = active_cycles()
     code, _ = macro.trim(session)
     time, vectors = macro.run(session, "power", cycles, code)
-    start, stop = macro.rise(1), macro.rise(len(cycles) - 1) + macro.CYCLE - 0.5e-9
+    start, stop = macro.rise(STEADY_FROM), macro.rise(len(cycles) - 1) + macro.CYCLE - 0.5e-9
     figure("code", code)
     figure("supply_ua", mean_current(time, vectors["i(vdd)"], start, stop) * 1e6)
+    figure("wake_pair_ua", mean_current(time, vectors["i(vdd)"], macro.rise(1), start) * 1e6)
+
+
+# ---------------------------------------------------------------- breakdown
+SPLIT_MACRO = "husla_macro_split"
+
+
+def split_supplies(macro_text):
+    """husla_macro with each block type on its own supply port.
+
+    Returns the subcircuit text and the block types in port order. Every
+    instance's VDD pin moves to VDD_<type>, and the new ports follow VSS.
+    """
+    lines = cells.subcircuit(macro_text, "husla_macro")
+    header = lines[0].split()
+    if header[-2:] != ["VDD", "VSS"]:
+        raise SimulationError("husla_macro does not end its ports with VDD VSS")
+    blocks, body = [], []
+    for line in lines[1:]:
+        fields = line.split()
+        if fields and fields[0][0].upper() == "X":
+            if fields.count("VDD") != 1:
+                raise SimulationError(f"instance {fields[0]} has {fields.count('VDD')} VDD pins")
+            block = fields[-1]
+            if block not in blocks:
+                blocks.append(block)
+            fields[fields.index("VDD")] = f"VDD_{block}"
+            line = " ".join(fields)
+        elif fields and fields[0].lower() == ".ends":
+            line = f".ends {SPLIT_MACRO}"
+        body.append(line)
+    if not blocks:
+        raise SimulationError("husla_macro holds no instance")
+    header = [".subckt", SPLIT_MACRO] + header[2:] + [f"VDD_{block}" for block in blocks]
+    return "\n".join([" ".join(header)] + body) + "\n", blocks
+
+
+def phase_means(time, current, cycles, first=0):
+    """Mean current over the read cycles and over the write cycles from FIRST on.
+
+    A cycle runs from its rising clock edge to the next one.
+    """
+    means = {}
+    for op in ("read", "write"):
+        spans = [(macro.rise(index), macro.rise(index) + macro.CYCLE)
+                 for index, cycle in enumerate(cycles) if cycle.op == op and index >= first]
+        if not spans:
+            raise SimulationError(f"no {op} cycle to average over")
+        charge = sum(mean_current(time, current, start, stop) * (stop - start) for start, stop in spans)
+        means[op] = charge / sum(stop - start for start, stop in spans)
+    return means
+
+
+def breakdown(session):
+    """The power workload with one supply source for each block type."""
+    cycles = active_cycles()
+    code, _ = macro.trim(session)
+    vdd = session.vdd
+    stop = macro.rise(len(cycles) - 1) + macro.CYCLE - 0.5e-9
+    text, saved = macro.deck(cycles, vdd, stop, code=code, flat=macro.flat_core(session))
+    split_text, blocks = split_supplies(Path(macro.INCLUDES[0]).read_text())
+    split_path = session.folder / f"{SPLIT_MACRO}.spice"
+    split_path.write_text(split_text)
+    instance = re.compile(r"(?m)^(XMACRO .* vdd vss) husla_macro$")
+    supplies = " ".join(f"vdd_{block}" for block in blocks)
+    text, count = instance.subn(lambda match: f"{match.group(1)} {supplies} {SPLIT_MACRO}", text)
+    if count != 1:
+        raise SimulationError(f"found {count} macro instances in the power deck, expected 1")
+    sources = "\n".join(f"VDD_{block} vdd_{block} 0 {{vdd}}" for block in blocks)
+    text = text.replace("VSS vss 0 0", "VSS vss 0 0\n" + sources, 1)
+    probes = [f"i(vdd_{block})" for block in blocks]
+    text = text.replace("save v(clk) i(vdd)", "save v(clk) i(vdd) " + " ".join(probes), 1)
+    text = text.replace("wrdata macro_wave.txt " + " ".join(saved),
+                        "wrdata macro_wave.txt " + " ".join(saved + probes), 1)
+    results = session.run("power_breakdown", text, include=[split_path])
+    if results.get("done") != 1:
+        raise SimulationError("power_breakdown did not finish")
+    time, vectors = macro.waves(session, saved + probes)
+    figure("code", code)
+    total = {"read": 0.0, "write": 0.0}
+    for block in blocks:
+        for op, value in phase_means(time, vectors[f"i(vdd_{block})"], cycles, STEADY_FROM).items():
+            figure(f"{block}_{op}_ua", value * 1e6)
+            total[op] += value
+    for op in ("read", "write"):
+        figure(f"total_{op}_ua", total[op] * 1e6)
+        figure(f"{op}_energy_pj", total[op] * vdd * macro.CYCLE * 1e12)
 
 
 def stop_clock(text, vdd, cycles):
@@ -77,7 +168,7 @@ def check_clock(time, clock, start, vdd, running):
 def standby_run(session, name, cycles, clock_running):
     vdd = session.vdd
     stop = macro.rise(len(cycles) - 1) + macro.CYCLE - 0.5e-9
-    text, saved = macro.deck(cycles, vdd, stop, code=0, flat=macro.flat_core(session))
+    text, saved = macro.deck(cycles, vdd, stop, code=0, flat=macro.flat_core(session), free_clamp=True)
     if not clock_running:
         text = stop_clock(text, vdd, STOPPED_AFTER)
     results = session.run(name, text, include=macro.INCLUDES)
@@ -100,6 +191,8 @@ def main(mode):
     session = Session()
     if mode == "power":
         active(session)
+    elif mode == "breakdown":
+        breakdown(session)
     elif mode == "standby":
         standby(session)
     else:

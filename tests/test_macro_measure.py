@@ -426,3 +426,171 @@ def test_operating_point_missing_or_garbled(tmp_path):
     path.write_text(RAW.replace("9.800000000000000e-01", "nine"))
     with pytest.raises(SimulationError):
         macro.operating_point(path)
+
+
+# ---------------------------------------------------------------- mode changes
+def test_cs_moves_in_the_low_phase_and_the_next_cycle_restores_it():
+    cycles = [Cycle("standby", cs_low_phase=1), Cycle("standby"), Cycle("read", 0),
+              Cycle("read", 1, cs_low_phase=0), Cycle("read", 2), Cycle("write", 3)]
+    changes = macro._pins(cycles)["cs"]
+    assert [time for time, _ in changes] == sorted(time for time, _ in changes)
+    rise_at = macro.rise(0) + macro.CYCLE / 2 + macro.LOW_PHASE_DELAY
+    assert (pytest.approx(rise_at), 1) in [(pytest.approx(time), level) for time, level in changes]
+    level_at = lambda when: [level for time, level in changes if time <= when][-1]
+    assert level_at(macro.rise(0) + macro.CYCLE / 2) == 0
+    assert level_at(macro.rise(1)) == 1
+    drop = macro.rise(3) + macro.CYCLE / 2 + macro.LOW_PHASE_DELAY
+    assert level_at(drop - 1e-12) == 1
+    assert level_at(macro.rise(4)) == 0
+    assert level_at(macro.rise(4) + macro.SETTLE) == 1
+
+
+def test_rows_march_keeps_both_low_phase_cases():
+    cycles, _ = march.end_rows()
+    assert march.late_standby_cycles(cycles) == [1]
+    dropped = [index for index, cycle in enumerate(cycles) if cycle.cs_low_phase == 0]
+    assert len(dropped) == 1
+    assert cycles[dropped[0]].op == "read" and cycles[dropped[0] + 1].op == "read"
+
+
+def held_waves(moving_bit=None, at=None):
+    cycles = [Cycle("standby", cs_low_phase=1), Cycle("standby"), Cycle("read", 0)]
+    time = np.arange(0, macro.rise(3), STEP)
+    vectors = {f"v(q{bit})": np.zeros_like(time) for bit in range(macro.BITS)}
+    if moving_bit is not None:
+        vectors[f"v(q{moving_bit})"] = np.where(time >= at, VDD, 0.0)
+    return time, vectors, cycles
+
+
+def test_quiet_outputs_through_the_late_standby_give_no_error():
+    assert march.held_output_errors(*held_waves(), VDD) == 0
+
+
+def test_an_output_moving_in_the_late_standby_is_counted():
+    assert march.held_output_errors(*held_waves(5, macro.rise(1) + 4e-9), VDD) == 1
+
+
+def test_an_output_moving_in_the_read_after_it_is_not_counted():
+    assert march.held_output_errors(*held_waves(5, macro.rise(2) + 3e-9), VDD) == 0
+
+
+def cell_vectors(memory, flipped=()):
+    names, vectors = {}, {}
+    for word, value in memory.items():
+        for bit in range(macro.BITS):
+            name = f"v(cell{word}_{bit})"
+            names[f"cell{word}_{bit}"] = name
+            level = VDD * ((value >> bit) & 1)
+            if (word, bit) in flipped:
+                level = VDD - level
+            vectors[name] = np.array([VDD - level, level])
+    return names, vectors
+
+
+def test_final_words_follow_the_writes():
+    cycles, preload = march.end_rows()
+    memory = march.final_words(cycles, preload)
+    assert memory[0] == macro.checker(0, inverse=True)
+    assert memory[15] == macro.checker(15, inverse=True)
+    assert memory[7] == macro.checker(7, inverse=True)
+    assert len(memory) == macro.WORDS
+
+
+@pytest.mark.parametrize("flipped", [[(3, 0)], [(15, 15), (0, 1)]])
+def test_cells_off_their_word_are_counted(flipped):
+    memory = macro.power_up()
+    names, vectors = cell_vectors(memory, flipped)
+    assert march.cell_errors(None, vectors, names, memory, VDD) == len(flipped)
+    names, vectors = cell_vectors(memory)
+    assert march.cell_errors(None, vectors, names, memory, VDD) == 0
+
+
+def test_a_cell_missing_from_the_waveforms_fails():
+    memory = macro.power_up()
+    names, vectors = cell_vectors(memory)
+    del vectors[names["cell9_3"]]
+    with pytest.raises(KeyError):
+        march.cell_errors(None, vectors, names, memory, VDD)
+
+
+def boost_waves(cycles, pulses):
+    time = np.arange(0, macro.rise(len(cycles)), STEP)
+    level = np.zeros_like(time)
+    for index in pulses:
+        start = macro.rise(index) - macro.CYCLE / 2 + 0.2e-9
+        level[(time >= start) & (time < start + 6e-9)] = VDD
+    return time, {"v(xmacro.bst)": level}
+
+
+CYCLES_WAKE = [Cycle("standby"), Cycle("read", 0), Cycle("write", 1, 0), Cycle("read", 1),
+               Cycle("standby"), Cycle("write", 2, 0), Cycle("read", 2)]
+
+
+def test_boosts_before_reads_on_a_stale_clamp_are_wakeups():
+    assert march.boosts(*boost_waves(CYCLES_WAKE, [1, 6]), CYCLES_WAKE, VDD) == (0, 2)
+
+
+@pytest.mark.parametrize("index", [2, 3, 5])
+def test_a_boost_anywhere_else_is_a_misfire(index):
+    assert march.boosts(*boost_waves(CYCLES_WAKE, [1, index]), CYCLES_WAKE, VDD) == (1, 1)
+
+
+def test_boosts_without_the_strobe_fail():
+    cycles = [Cycle("standby"), Cycle("read", 0)]
+    with pytest.raises(KeyError):
+        march.boosts(np.arange(0, macro.rise(2), STEP), {}, cycles, VDD)
+
+
+# ---------------------------------------------------------------- power breakdown
+MACRO_TEXT = """* top
+.subckt husla_macro CLK Q0 VDD VSS
+XCTRL CLK N1 VDD VSS husla_control
+XPRE0 BL0 BLB0 N1 VDD husla_precharge
+XPRE1 BL1 BLB1 N1 VDD husla_precharge
+CW_N1 N1 VSS 30f
+.ends husla_macro
+"""
+
+
+def test_split_supplies_gives_each_block_type_its_port():
+    text, blocks = supply.split_supplies(MACRO_TEXT)
+    assert blocks == ["husla_control", "husla_precharge"]
+    lines = text.splitlines()
+    assert lines[0].split()[-2:] == ["VDD_husla_control", "VDD_husla_precharge"]
+    assert "XPRE1 BL1 BLB1 N1 VDD_husla_precharge husla_precharge" in lines
+    assert "XCTRL CLK N1 VDD_husla_control VSS husla_control" in lines
+    assert lines[-1] == f".ends {supply.SPLIT_MACRO}"
+
+
+def test_split_supplies_refuses_an_instance_without_vdd():
+    with pytest.raises(SimulationError):
+        supply.split_supplies(MACRO_TEXT.replace("N1 VDD husla_precharge", "N1 VSS husla_precharge", 1))
+
+
+def test_phase_means_keep_reads_and_writes_apart():
+    cycles = [Cycle("standby"), Cycle("write", 0, 0), Cycle("read", 0), Cycle("write", 1, 0), Cycle("read", 1)]
+    time = np.arange(0, macro.rise(len(cycles)), STEP)
+    current = np.full_like(time, -10e-6)
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "read":
+            current[(time >= macro.rise(index)) & (time < macro.rise(index) + macro.CYCLE)] = -30e-6
+    means = supply.phase_means(time, current, cycles)
+    assert means["read"] == pytest.approx(30e-6, rel=0.02)
+    assert means["write"] == pytest.approx(10e-6, rel=0.02)
+
+
+def test_phase_means_leave_out_the_cycles_before_first():
+    cycles = [Cycle("standby"), Cycle("write", 0, 0), Cycle("read", 0), Cycle("write", 1, 0), Cycle("read", 1)]
+    time = np.arange(0, macro.rise(len(cycles)), STEP)
+    current = np.full_like(time, -10e-6)
+    current[time < macro.rise(3)] = -90e-6
+    means = supply.phase_means(time, current, cycles, first=3)
+    assert means["read"] == pytest.approx(10e-6, rel=0.02)
+    assert means["write"] == pytest.approx(10e-6, rel=0.02)
+
+
+def test_phase_means_without_a_read_fail():
+    cycles = [Cycle("standby"), Cycle("write", 0, 0)]
+    time = np.arange(0, macro.rise(len(cycles)), STEP)
+    with pytest.raises(SimulationError):
+        supply.phase_means(time, np.zeros_like(time), cycles)

@@ -100,3 +100,10 @@ def test_clock_check_without_samples_fails():
     time = np.arange(0, 50e-9, 0.1e-9)
     with pytest.raises(SimulationError):
         supply.check_clock(time, square_clock(time), 60e-9, VDD, True)
+
+
+def test_steady_window_starts_after_the_wake_up_pair():
+    cycles = supply.active_cycles()
+    assert cycles[supply.STEADY_FROM - 2].op == "write" and cycles[supply.STEADY_FROM - 1].op == "read"
+    assert cycles[supply.STEADY_FROM].op == "write"
+    assert all(cycle.op != "standby" for cycle in cycles[supply.STEADY_FROM:])
