@@ -7,8 +7,9 @@ Husla design review
 The plan was reviewed against the specification before design work. The
 table below keeps each finding with its failing case, its severity, the
 fix and the run or test that covers it. Findings R9 and R10 came from a
-second reading of the plan, and R11 to R18 from a review of the first cut
-of the whole macro. Figures are from schematic runs at tt unless the row
+second reading of the plan, R11 to R18 from a review of the first cut
+of the whole macro, and R19 to R27 from a review of the drawn core, the
+model and the BIST. Figures are from schematic runs at tt unless the row
 says otherwise.
 
 .. list-table::
@@ -183,3 +184,79 @@ says otherwise.
        figures were compared once with reltol 1e-4 (failure 24). The CI
        time stays open on the pending list with its measured figure.
      - CI's wall time on 8 cores, measured, and on 2 cores, estimated
+   * - R19
+     - The first read after a long standby starts with VCL drifted toward
+       VDD. The 16 uA bleed pulls its 0.71 pF at 22.5 mV/ns at ss_cold, so
+       the wordline overshoots by 114 to 128 mV, and the replica's clamp
+       node parks 24 to 66 mV above VCL, so the dummy wordline stands
+       22 mV off WL0 at SAE.
+     - serious
+     - WAKE_FIX
+     - march_rows at every corner, whose first read follows a long standby
+       (wordline_overshoot, replica_tracking), and its count of boosts
+       outside a wake-up (boost_misfires)
+   * - R20
+     - The supply current is 140.3 uA at tt against 130 uA. Every
+       alternating write-read workload tried drew within 2 % of the bench's,
+       so no workload closes it. The sense amplifiers take 72.8 uA in read
+       cycles, mostly the latch's crowbar and the integrator reset.
+     - serious
+     - ENERGY_FIX
+     - power at tt (supply_current), sense_offset at tt, ss_cold and
+       sf_cold, march_rows (sense_split), and the block breakdown of
+       `make power-breakdown`
+   * - R21
+     - The clamp gate pass sat in a well on VCL while its drain GC stood
+       at VDD in standby and writes, a forward-biased p+ junction that
+       pushed 1.39 uA into VCL at ff_hot. The read pull-up's drain goes to
+       VDD in every write with its well on VCL.
+     - moderate
+     - WELL_FIX
+     - WELL_RUN
+   * - R22
+     - Q was the output latch's own node, so a customer's load on the pin
+       loaded the held state.
+     - moderate
+     - BUFFER_FIX
+     - march_rows at ss_cold (access_time) and power, both with one
+       sg13g2_inv_1 and 10 fF on every Q
+   * - R23
+     - A CS edge in the low phase of a standby cycle clocked the read-mode
+       register mid-phase, so RD and SAE could fire with no wordline and
+       move Q.
+     - moderate
+     - CS_FIX
+     - march_rows, where CS rises in the low phase of a standby cycle and
+       drops in the low phase of a read (mode_change)
+   * - R24
+     - The model's strobe and wordline timing came from a whole-macro deck
+       like the array read it is compared with, so its access agrees by
+       construction.
+     - serious
+     - Every model parameter is to come from a block run (the control
+       alone, one driver with its row, the amplifier alone, the output
+       stage alone), with the read current integrated over the wordline's
+       rise.
+     - model_access and a held-out point of the model, not yet run
+   * - R25
+     - A linearised read current makes the modelled split Gaussian, so the
+       failure tail at ss_cold is five to six orders too high.
+     - moderate
+     - The access threshold shift is to be mapped through the read current
+       law without linearising, and compared with a column Monte Carlo.
+     - the model bench's pfail figures and `make column-mc`, not yet run
+   * - R26
+     - The checkerboard cannot see an address fault on A1 to A3, because
+       words of equal parity hold equal data.
+     - moderate
+     - A second BIST mode with address-unique data, beside the
+       checkerboard.
+     - the bist bench with an A3 fault patched into a copy of the model,
+       not yet run
+   * - R27
+     - The BIST has never driven the transistors, and the behavioural
+       model checks 1 ns of setup against the datasheet's 15 ns.
+     - moderate
+     - A mixed-signal run of the BIST's RTL against the macro with its
+       extracted core, and setup and hold characterised on the transistors.
+     - `make bist-transistors`, not yet run

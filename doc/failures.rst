@@ -525,3 +525,32 @@ None was kept. A second stage that decides while the integrator is still
 saturated needs NMOS inputs on the integrator nodes and an integrator
 stopped at a fixed level, with a kickback that the held difference
 survives.
+
+42 Sense amplifier crowbar cut and a wider input pair
+-----------------------------------------------------
+
+Before the second stages of failure 41, the latch supply was gated per
+side and the input pair widened, each screened in the same column decks
+(nominal devices) and by the device sensitivities of the model's offset
+run at tt, which read 8.23 mV for the design in place:
+
+- The latch supply switched per side by a PMOS on that side's integrator
+  node, so no path conducts while both integrator nodes are high: 55.1 fJ
+  a read against 83.6 fJ, but 0.81 and 0.97 ns from SAE to Q at ss_cold
+  against 0.63 and 0.72 ns, and 14.8 mV of offset sigma, because the
+  small side switches move the trip 1.4 times their threshold shift.
+- The same with 2.0 um latch PMOS: 62.6 fJ and 9.6 mV.
+- A StrongARM stage on the integrator nodes: 55.5 fJ, 0.71 and 0.86 ns,
+  18.3 mV.
+- A tail cut by the integrator nodes deadlocked at ss_cold, with the
+  winning integrator node and the tail both settled at 0.56 V, and a PMOS
+  cross pair on the integrator nodes alone never regenerated, because the
+  input pair in triode loads it too heavily.
+- The input pair at 6.0/0.20 um (1.2 um2) with the latch in place read
+  8.58 mV sigma at tt on the sense_offset bench (30 samples), against
+  9.27 mV, for 5.4 fJ more a read.
+
+The input pair alone accounts for 5.4 mV of the 8.23 mV, and the latch
+PMOS and release devices for about 3 mV each, so the row needs a second
+stage that decides while the integrator still has gain. None of these
+was kept.
