@@ -69,7 +69,17 @@ def main():
     nets = macro.CoreNets(session.netlist.read_text())
     slot = macro.HELD_SLOT
     text, saved = deck(session.vdd, nets, slot)
-    results = session.run("core_trim", text)
+    try:
+        results = session.run("core_trim", text)
+    except SimulationError:
+        # A run that stops with "timestep too small" is run again without the
+        # configuration's 1 Tohm shunt. Neither setting finished every deck
+        # (failures 29 and 41), and the first log is kept.
+        log = Path(session.folder) / "core_trim.log"
+        if not log.is_file() or "Timestep too small" not in log.read_text():
+            raise
+        session.header_text = session.header_text.replace(" rshunt=1e12", "", 1)
+        results = session.run("core_trim_unshunted", text)
     if results.get("done") != 1:
         raise SimulationError("core_trim did not finish")
     data = session.table("core_trim.txt")

@@ -3,28 +3,32 @@
 * ----------------------------------------------------------------------------
 .subckt husla_clamp VCL TRIM0 TRIM1 TRIM2 RDE BST IREF VDD VSS
 
-* clamp segments, L 0.5u, 1u fingers
-* Cumulative widths 9, 12, 16, 22, 32, 48, 72 and 112 um give |VGS| steps of
-* about 21 mV at 16 uA (tt, 27 C), centred on 0.42 V between codes 3 and 4.
-XMC0 VCL GC VDD VDD sg13_lv_pmos w=9u  l=0.5u ng=9  as=1.8p ad=1.8p ps=12u  pd=12u
-XMC1 VCL G1 VDD VDD sg13_lv_pmos w=3u  l=0.5u ng=3  as=0.6p ad=0.6p ps=4u   pd=4u
-XMC2 VCL G2 VDD VDD sg13_lv_pmos w=4u  l=0.5u ng=4  as=0.8p ad=0.8p ps=5.4u pd=5.4u
-XMC3 VCL G3 VDD VDD sg13_lv_pmos w=6u  l=0.5u ng=6  as=1.2p ad=1.2p ps=8u   pd=8u
-XMC4 VCL G4 VDD VDD sg13_lv_pmos w=10u l=0.5u ng=10 as=2p   ad=2p   ps=13u  pd=13u
-XMC5 VCL G5 VDD VDD sg13_lv_pmos w=16u l=0.5u ng=16 as=3.2p ad=3.2p ps=21u  pd=21u
-XMC6 VCL G6 VDD VDD sg13_lv_pmos w=24u l=0.5u ng=24 as=4.8p ad=4.8p ps=32u  pd=32u
-XMC7 VCL G7 VDD VDD sg13_lv_pmos w=40u l=0.5u ng=40 as=8p   ad=8p   ps=53u  pd=53u
+* clamp segments, L 0.5u
+* Cumulative widths 4.5, 6, 8, 11, 16, 24, 36 and 56 um give |VGS| steps of
+* about 21 mV at 8 uA (tt, 27 C), centred on 0.42 V between codes 3 and 4.
+* The two smallest segments have 1.5 um fingers and the rest 1 um, because
+* 4.5 and 1.5 um take no whole number of 1 um fingers. The wider fingers
+* keep each code within 2.5 mV of the 16 uA clamp of twice the width.
+XMC0 VCL GC VDD VDD sg13_lv_pmos w=4.5u l=0.5u ng=3  as=0.9p ad=0.9p ps=6u    pd=6u
+XMC1 VCL G1 VDD VDD sg13_lv_pmos w=1.5u l=0.5u ng=1  as=0.3p ad=0.3p ps=2u    pd=2u
+XMC2 VCL G2 VDD VDD sg13_lv_pmos w=2u   l=0.5u ng=2  as=0.4p ad=0.4p ps=2.7u  pd=2.7u
+XMC3 VCL G3 VDD VDD sg13_lv_pmos w=3u   l=0.5u ng=3  as=0.6p ad=0.6p ps=4u    pd=4u
+XMC4 VCL G4 VDD VDD sg13_lv_pmos w=5u   l=0.5u ng=5  as=1p   ad=1p   ps=6.5u  pd=6.5u
+XMC5 VCL G5 VDD VDD sg13_lv_pmos w=8u   l=0.5u ng=8  as=1.6p ad=1.6p ps=10.5u pd=10.5u
+XMC6 VCL G6 VDD VDD sg13_lv_pmos w=12u  l=0.5u ng=12 as=2.4p ad=2.4p ps=16u   pd=16u
+XMC7 VCL G7 VDD VDD sg13_lv_pmos w=20u  l=0.5u ng=20 as=4p   ad=4p   ps=26.5u pd=26.5u
 
 * read enable of the clamp gate line
 XMRI RDEN RDE VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMRP RDEN RDE VDD VDD sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 * wide pass, it discharges every selected gate into VCL
-* It is 16 um wide, because after a write the gate line must come down from
+* It is 8 um wide, because after a write the gate line must come down from
 * VDD to VCL within the half cycle of RDE, which a 4 um pass on the VDD well
-* left 28 mV short at ss_cold. Its n-well is on GC, never below VCL, so no
-* p+ of the pass is forward biased in a write or standby, and GC is its
-* source when it conducts, which keeps it free of body effect.
-XMGP GC   RDEN VCL GC  sg13_lv_pmos w=16u  l=0.13u as=5.44p  ad=5.44p  ps=32.68u pd=32.68u
+* left 28 mV short at ss_cold on a clamp of twice this gate charge. Its
+* n-well is on GC, never below VCL, so no p+ of the pass is forward biased in
+* a write or standby, and GC is its source when it conducts, which keeps it
+* free of body effect.
+XMGP GC   RDEN VCL GC  sg13_lv_pmos w=8u   l=0.13u as=2.72p  ad=2.72p  ps=16.68u pd=16.68u
 XMGH GC   RDE  VDD VDD sg13_lv_pmos w=1u   l=0.13u as=0.34p  ad=0.34p  ps=2.68u pd=2.68u
 
 * thermometer decode of TRIM, static
@@ -102,34 +106,24 @@ XS6H G6 TP5 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=
 XS7P G7 TN6 GC  VDD sg13_lv_pmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XS7H G7 TP6 VDD VDD sg13_lv_pmos w=0.3u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
-* bleed, 4 uA mirrored 1:4 from IREF
-* Four separate 2u/2u devices (W L 4 um2 each) match the IREF diode in the
-* replica, so the mirror error stays near 1 percent sigma.
+* bleed, 8 uA mirrored 1:2 from IREF
+* Two separate 2u/2u devices match the IREF diode in the replica.
 XMB1 NB IREF VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMB2 NB IREF VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB3 NB IREF VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMB4 NB IREF VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * bleed enable, on only with RDE
 XMBE VCL RDE NB VSS sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* wake-up boost, about 64 uA mirrored from IREF while BST is high
-* Twelve 2.2u/1u units carry 5.5 to 8.2 uA each (ss_cold to ff_hot), where
-* the 2u/2u diode carries 4 uA, because the shorter channel raises their
-* threshold. They keep the gate area, and so the kick on IREF as BST
-* switches, at 26 um2 against 64 um2 for sixteen diode copies. The boost
-* needs no precision, because the clamp takes over once it ends.
-XMS1  NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
-XMS2  NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
-XMS3  NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
-XMS4  NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
-XMS5  NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
-XMS6  NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
-XMS7  NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
-XMS8  NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
-XMS9  NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
-XMS10 NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
-XMS11 NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
-XMS12 NS IREF VSS VSS sg13_lv_nmos w=2.2u l=1u as=0.748p ad=0.748p ps=5.08u pd=5.08u
+* wake-up boost, 26 to 38 uA mirrored from IREF while BST is high
+* Four 2.4u/1u units bring VCL from its standby level down to the clamp's
+* level, and not below, over the 6 ns BST pulse at ss_cold. Below its level
+* VCL comes back only through the clamp, whose gate line the pass cannot
+* pull below about 0.5 V there. The shorter channel gives each unit 6.5 to
+* 9.5 uA against the diode's 4 uA on less gate area, which keeps the kick
+* on IREF small as BST switches.
+XMS1  NS IREF VSS VSS sg13_lv_nmos w=2.4u l=1u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMS2  NS IREF VSS VSS sg13_lv_nmos w=2.4u l=1u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMS3  NS IREF VSS VSS sg13_lv_nmos w=2.4u l=1u as=0.816p ad=0.816p ps=5.48u pd=5.48u
+XMS4  NS IREF VSS VSS sg13_lv_nmos w=2.4u l=1u as=0.816p ad=0.816p ps=5.48u pd=5.48u
 XMSE VCL BST NS VSS sg13_lv_nmos w=2u l=0.13u ng=2 as=0.68p ad=0.34p ps=5.36u pd=2.68u
 
 * VCL decoupling, 14u x 14u MIM for 0.3 pF

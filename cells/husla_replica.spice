@@ -6,8 +6,8 @@
 * IREF diode for both bleed mirrors
 XMD IREF IREF VSS VSS sg13_lv_nmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 * Reference decoupling, 26u x 26u MIM for about 1 pF. When RDE rises the
-* eight mirrors leave triode and take gate charge from IREF, so the macro
-* holds its own charge rather than rely on the source's capacitance.
+* four bleed mirrors leave triode and take gate charge from IREF, so the
+* macro holds its own charge rather than rely on the source's capacitance.
 XCIR IREF VSS cap_cmim w=26u l=26u
 
 * full-size copy of the clamp, bleed and decoupling

@@ -554,3 +554,40 @@ The input pair alone accounts for 5.4 mV of the 8.23 mV, and the latch
 PMOS and release devices for about 3 mV each, so the row needs a second
 stage that decides while the integrator still has gain. None of these
 was kept.
+
+45 Timestep too small at IREF in core_trim, with the shunt
+----------------------------------------------------------
+
+With the clamps halved (failure 46), the tt run of core_trim stopped with
+"timestep too small" at node IREF 0.44 ns after RDE rose, with the 1 Tohm
+shunt that failure 29 set for this deck. The same deck with the trapezoidal
+method stopped too, and without the shunt it finished. An earlier draw of
+the same circuit, with the first segment row split 5 and 6 units rather
+than 4 and 7, had finished at every corner with the shunt. core_trim now
+runs a deck that stops this way once more without the shunt, as the macro
+benches do the other way round (failure 39), and keeps the first log.
+
+46 Clamps and bleeds halved
+---------------------------
+
+Both bleeds now mirror the 4 uA reference 1:2 (8 uA, two 2u/2u devices
+each) and every clamp segment is half as wide, so the current density and
+each code's |VGS| stay where they were. The two smallest segments, 4.5 and
+1.5 um, cannot be made of 1 um fingers; with 1.5 um fingers they keep the
+tt steps at 22.6 and 20.8 mV (22.3 and 20.1 mV before) and each code within
+2.5 mV of the old clamp at tt and 4.4 mV at ff_hot, where 4 and 2 um of
+1 um fingers made the first step 32 mV and 5 and 1 um made it 14 mV
+(diode-connected segments at 8 against 16 uA, schematic). On a block deck
+of both clamps, the replica and the 16 drivers with the extracted wire
+load on VCL and VCLR, the twelve 2.2u/1u boost units pulled VCL 313 mV
+below its level at ss_cold (0.312 V) and four of them did not reach it
+(28 mV above at the read edge), so the boost is now four 2.4u/1u units
+(26 to 38 uA): VCL stops at its level at ss_cold and 9 and 2 mV below it
+at tt and ff_hot. The gate pass was narrowed from 16 to 8 um; on the same
+deck the gate line is within 0.3 mV of VCL at the read after a write at
+ss_cold. In the redraw the clamp rows fell from four to two and the bleed
+from nine mirror devices to five. The IREF capacitor's via3 land then stood
+0.19 um from a neighbouring Metal3 column (M3.b), so the IREF column is
+drawn 0.3 um wide, as wide as the land. A first draw also rewrote the
+lines that the planted fault patches, and the patch no longer applied;
+those lines are kept as they were.

@@ -379,11 +379,12 @@ proc draw_array {} {
 namespace eval supply {
     variable pitch   0.44
     variable track   0.44
-    variable wide    {VDD 1.0 VSS 1.0 VCL 1.0 VCLR 1.0}
+    variable wide    {VDD 1.0 VSS 1.0 VCL 1.0 VCLR 1.0 IREF 0.3}
     variable ports   {VCL VREP TRIM0 TRIM1 TRIM2 RDE WLEN BST IREF VDD VSS}
     variable apart   {VCL VCLR}
     variable held    {DWL 17.82}
-    variable fingers {9 3 4 6 10 16 24 40}
+    variable fingers {3 1 2 3 5 8 12 20}
+    variable broad   2
     variable dummies 18
 }
 
@@ -620,29 +621,41 @@ proc supply::columns {netrows width} {
 
 # ---------------------------------------------------------------- sub-blocks
 
-# Clamp segments, two fingers of each clamp in turn
-proc supply::segments {rows} {
+# Clamp fingers, interleaved two of each clamp at a time
+proc supply::interleave {gates} {
+    set nets {VDD}
+    foreach {one two} $gates {lappend nets M.$one VCL M.$two VDD R.$one VCLR R.$two VDD}
+    return $nets
+}
+
+# Clamp segments, two chains to a row
+# The smallest segments, as many as broad, have 1.5 um fingers in a chain of
+# their own ahead of the first row. The 1 um fingers fill the given number
+# of chains, shorter in the first row so that both rows end level.
+proc supply::segments {chains} {
     variable fingers
-    set main {}
-    foreach count $fingers gate {GC G1 G2 G3 G4 G5 G6 G7} {
-        for {set k 0} {$k < $count} {incr k} {lappend main $gate}
-    }
-    set units [expr {[llength $main] / 2}]
-    set span  [expr {$units / $rows}]
-    set result {}
-    for {set row 0} {$row < $rows} {incr row} {
-        set items {{tap VDD}}
-        foreach part {0 1} {
-            set nets {VDD}
-            set first [expr {$row * $span + $part * $span / 2}]
-            for {set unit $first} {$unit < $first + $span / 2} {incr unit} {
-                set one [lindex $main [expr {2 * $unit}]]
-                set two [lindex $main [expr {2 * $unit + 1}]]
-                lappend nets M.$one VCL M.$two VDD R.$one VCLR R.$two VDD
-            }
-            lappend items [list 1.0 0.5 $nets] {tap VDD}
+    variable broad
+    set wide {}
+    set narrow {}
+    foreach count $fingers gate {GC G1 G2 G3 G4 G5 G6 G7} index {0 1 2 3 4 5 6 7} {
+        for {set k 0} {$k < $count} {incr k} {
+            if {$index < $broad} {lappend wide $gate} else {lappend narrow $gate}
         }
-        lappend result [list p $items]
+    }
+    set ahead [expr {[llength $wide] / 2}]
+    set total [expr {[llength $narrow] / 2 + $ahead}]
+    set items [list {tap VDD} [list 1.5 0.5 [interleave $wide]] {tap VDD}]
+    set result {}
+    set start 0
+    for {set chain 0} {$chain < $chains} {incr chain} {
+        set end [expr {$total * ($chain + 1) / $chains - $ahead}]
+        set gates [lrange $narrow [expr {2 * $start}] [expr {2 * $end - 1}]]
+        lappend items [list 1.0 0.5 [interleave $gates]] {tap VDD}
+        set start $end
+        if {$chain % 2 == 1} {
+            lappend result [list p $items]
+            set items {{tap VDD}}
+        }
     }
     return $result
 }
@@ -650,7 +663,7 @@ proc supply::segments {rows} {
 # Bleed mirrors and the IREF diode, centred, with grounded dummies
 proc supply::bleed {} {
     set items {{tap VSS} {2.0 2.0 {VSS VSS VSS}}}
-    foreach side {M R M R D R M R M} {
+    foreach side {M R D R M} {
         set drain [expr {$side eq "D" ? "IREF" : "$side.NB"}]
         lappend items [list 2.0 2.0 [list $drain IREF VSS]]
     }
@@ -661,10 +674,10 @@ proc supply::bleed {} {
 # Boost mirrors of both clamps, interleaved, with a tap between two chains
 proc supply::boost {} {
     set items {{tap VSS}}
-    foreach half {0 1} {
+    foreach sides {{M R} {R M}} {
         set nets {VSS}
-        foreach side {M R M R M R} {lappend nets IREF $side.NS IREF VSS}
-        lappend items [list 2.2 1.0 $nets] {tap VSS}
+        foreach side $sides {lappend nets IREF $side.NS IREF VSS}
+        lappend items [list 2.4 1.0 $nets] {tap VSS}
     }
     return [list n $items]
 }
@@ -719,8 +732,7 @@ proc supply::logic {p vcl} {
         {tap VDD} \
         {well} \
         [list tap $p.GC] \
-        [list 2.0 0.13 [list $vcl $p.RDEN $p.GC $p.RDEN $vcl $p.RDEN $p.GC $p.RDEN $vcl \
-                             $p.RDEN $p.GC $p.RDEN $vcl $p.RDEN $p.GC $p.RDEN $vcl]] \
+        [list 2.0 0.13 [list $vcl $p.RDEN $p.GC $p.RDEN $vcl $p.RDEN $p.GC $p.RDEN $vcl]] \
         [list tap $p.GC]]
     return [list [list n $n] [list p $decode] [list p $switch]]
 }
@@ -894,7 +906,8 @@ proc draw_husla_supply {} {
 
     # dry run for the stubs, which do not depend on the row height
     tech lock *
-    set rows [linsert $rows 5 [supply::boost]]
+    set first [lsearch -exact $rows [supply::bleed]]
+    set rows [linsert $rows [expr {$first + 1}] [supply::boost]]
     set netrows [dict create]
     set width 0.0
     set logic 0.0
@@ -906,7 +919,7 @@ proc draw_husla_supply {} {
             dict update netrows $net rowmap {dict lappend rowmap $index $x}
         }
         set width [expr {max($width, $right + 0.88)}]
-        if {$index >= 4} {set logic [expr {max($logic, $right)}]}
+        if {$index >= $first} {set logic [expr {max($logic, $right)}]}
         incr index
     }
     tech revert
@@ -917,7 +930,7 @@ proc draw_husla_supply {} {
     set reach [dict create]
     set index 0
     foreach row $rows {
-        if {$index == 4} {set floor $y}
+        if {$index == $first} {set floor $y}
         incr index
         lassign [supply::row {*}$row $y] stubs top
         lassign [supply::channel $stubs $columns [expr {$top + 0.4}]] tracks y
