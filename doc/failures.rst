@@ -555,6 +555,34 @@ PMOS and release devices for about 3 mV each, so the row needs a second
 stage that decides while the integrator still has gain. None of these
 was kept.
 
+43 No standby operating point with the gate pass well on GC
+-----------------------------------------------------------
+
+With the clamp gate pass moved into a well on the gate line GC, march_rows
+at ss_cold stopped at its operating point: gmin and source stepping failed
+with a singular matrix at a node inside the VREP resistor, and the
+transient start then stopped with "timestep too small" at IREF, in the plain
+run and in the shunted rerun alike. Which change caused it was not
+isolated. The likely cause is the path that went with the old well: GC at
+VDD forward biased the pass's p+ into its VCL well in standby, which held
+VCL near VDD. Without it VCL and the replica's clamp node are held only by
+leakage, which at -40 C is tiny, and in a core-alone operating point the
+1 Tohm shunt set them near 0.42 V. Every macro deck now
+starts both nodes set by .ic at 50 mV below VDD, the level of a long
+standby and the worst case for the first read. The standby bench keeps
+them hinted only, so that their drift draws no current of its own.
+
+44 A CS latch on the pass gate stopped at ss_cold
+-------------------------------------------------
+
+The first repair of the read-mode clock enable latched CS in a pass gate
+and keeper opened by CLK, and then in a clocked inverter. Both stopped at
+ss_cold with "timestep too small" at node CS about 1 ns after the falling
+edge, and 3 fF on CS did not help. The kit's latch clock gate
+(sg13g2_lgcp_1) now gates the read-mode register's clock. Its enable is
+latched while CLK is high, so a CS edge in the low phase can no longer
+make a clock edge mid-phase. It draws about 1 uA at tt.
+
 45 Timestep too small at IREF in core_trim, with the shunt
 ----------------------------------------------------------
 
