@@ -13,12 +13,12 @@ XICLK   clk_n        CLK          VDD VSS sg13g2_inv_1
 XFCS    cs_f         cs_f_n       clk_n        CS           VDD VDD VSS sg13g2_dfrbp_1
 * The read-mode register is clocked only while CS, CS_F or the read mode
 * itself is high. It still takes the edge that samples CS low, so RDE falls as
-* before and the register then stops in standby. The enable passes a latch
-* that is open only while CLK is high. Taken directly, a CS edge in the low
-* phase of a standby cycle made a rising clock edge mid-phase, racing the
-* read mode's data from the same CS edge.
+* before and the register then stops in standby. CS_F falls while clk_n is
+* high, which ends that clock pulse early but makes no rising edge. A CS edge
+* in the low phase of a standby cycle does make a clock edge mid-phase, which
+* races its own data, so the read strobes below also wait for CS_F.
 XOREAD  read_enable  CS           cs_f         read_mode    VDD VSS sg13g2_or3_1
-XGREAD  read_clock   clk_n        read_enable  VDD VSS sg13g2_lgcp_1
+XGREAD  read_clock   clk_n        read_enable  VDD VSS sg13g2_and2_1
 XFREAD  read_mode    read_mode_n  read_clock   read_next    VDD VDD VSS sg13g2_dfrbp_1
 * CS_F and not RDE is the write mode, so no third register runs in standby
 XIWM    write_mode   read_mode    cs_f         VDD VSS sg13g2_nor2b_1
@@ -187,9 +187,11 @@ XMON15  D_R15        dx15_n       VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u
 XMOP15  D_R15        dx15_n       VDD          VDD  sg13_lv_pmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
 
 * read and write strobes
-* RD and WR gate the raw CLK rather than gclk. RDE and the write mode imply
-* CS_F, and CLK falls before the mode registers switch, so neither can race.
-XGRD    read_phase   CLK          read_mode    VDD VSS sg13g2_and2_1
+* RD and WR gate the raw CLK rather than gclk. The write mode implies CS_F,
+* and CLK falls before the mode registers switch, so neither can race. A
+* read mode set mid-phase by a late CS can raise RDE, which only turns the
+* bleed on early, and without CS_F no read strobe or SAE follows.
+XGRD    read_phase   CLK          read_mode    cs_f         VDD VSS sg13g2_and3_1
 XBRD    RD           read_phase   VDD VSS sg13g2_buf_4
 XBWR    WR           wclk         VDD VSS sg13g2_buf_4
 

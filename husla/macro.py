@@ -225,7 +225,6 @@ def deck(cycles, vdd, stop, code=0, preload=None, probes=(), held=None, vrep_sta
     for register in ("xfcs", "xfread"):
         state += [(f"{control}.{register}.{node}", level)
                   for node, level in (("net4", 0.0), ("net6", vdd), ("net5", 0.0), ("net2", vdd))]
-    state += [(f"{control}.xgread.int_gate", 0.0), (f"{control}.xgread.net1", vdd)]
     # VCL and the replica's clamp node float in standby, held only by
     # leakage. At ss and -40 C no stepping method found them, with the gate
     # pass's well on the gate line not even through a hint, so both start
