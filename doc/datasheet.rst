@@ -25,14 +25,15 @@ Array             husla_array, husla_bitcell            16 x 16 cells, access 0.
                                                         pull-up 0.15/0.15 um
 Wordline drivers  husla_wl_driver                       16 drivers, read pull-up 5 um from VCL, write pull-up        drawn
                                                         1.5 um from VDD
-Clamp             husla_clamp                           trimmed PMOS clamp, 16 uA bleed, 0.3 pF on VCL               drawn
-Replica           husla_replica                         clamp copy, one driver, dummy wordline of 18 gates,          drawn
-                                                        0.5 Mohm to VREP, 1 pF on IREF
+Clamp             husla_clamp                           trimmed PMOS clamp, 8 uA bleed, wake-up boost, 0.3 pF on     drawn
+                                                        VCL
+Replica           husla_replica                         clamp copy, one driver, 15 dummy read pull-ups, dummy        drawn
+                                                        wordline of 18 gates, 0.5 Mohm to VREP, 1 pF on IREF
 Control           husla_control                         falling-edge mode registers, address registers, data         schematic
-                                                        latches, strobes and SAE delay
+                                                        latches, strobes, SAE delay and wake-up strobe
 Decoder           husla_decoder                         static 4 to 16 row decoder enabled by WLEN                   schematic
 Columns           husla_precharge, husla_write_driver,  precharge, NMOS write driver and double-tail latch sense     schematic
-                  husla_sense_amp                       amplifier with held output, one set a column
+                  husla_sense_amp                       amplifier with held and buffered output, one set a column
 ================  ====================================  ===========================================================  =========
 
 1.2 Read wordline
@@ -42,11 +43,14 @@ While a cell is read, its access devices are weakened by a wordline held
 well below VDD. The read pull-up of the selected driver is supplied from the
 clamp node VCL, and its n-well is tied to VCL to avoid back bias. VCL is
 held one PMOS diode drop below VDD by the clamp, a diode-connected PMOS of L
-0.5 um, against an NMOS bleed of 16 uA mirrored 1:4 from the 4 uA reference
-at IREF. TRIM[2:0] sets the clamp width from 9 to 112 um in seven steps of
+0.5 um, against an NMOS bleed of 8 uA mirrored 1:2 from the 4 uA reference
+at IREF. TRIM[2:0] sets the clamp width from 4.5 to 56 um in seven steps of
 about 21 mV, and the trimmed read wordline sits near 0.78 V at 27 C and 1.2
-V. The clamp gate is joined to VCL and the bleed is switched on only while
-RDE is high. VCL carries 0.3 pF of MIM decoupling.
+V. The clamp gate is joined to VCL through a PMOS pass and the bleed is
+switched on only while RDE is high. The pass sits in an n-well on the gate
+line, which never stands below VCL, so none of its p+ junctions is forward
+biased while the gate line is held at VDD. VCL carries 0.3 pF of MIM
+decoupling.
 
 The pull-down stack of each driver takes the gates of both pull-ups. The
 wordline is therefore pulled low as soon as RD or WR falls.
@@ -57,7 +61,10 @@ wordline is therefore pulled low as soon as RD or WR falls.
 The replica contains a full-size copy of the clamp and bleed, one wordline
 driver and a dummy wordline of 18 access gates, whose extracted load matches
 a row of the array within 1 fF. The dummy wordline is raised by WLEN in a
-read and follows the droop of VCL as the selected wordline does. It reaches
+read and follows the droop of VCL as the selected wordline does. Fifteen
+dummy read pull-ups, off and with their drains low as in the unselected
+rows, give the replica's clamp node the wells and junctions that VCL
+carries, so the two nodes park at one standby level. It reaches
 the VREP pin through a 0.5 Mohm rhigh resistor, where production trim reads
 it (section 4). The IREF diode of both bleed mirrors is placed in the
 replica with 1 pF of decoupling.
@@ -91,9 +98,13 @@ phase.
 CS sampled low at a falling edge puts the macro in standby. RDE falls, which
 turns the clamp off and switches the bleed off, and a clock gate on the
 registered CS stops all registers but the CS register. The precharge holds
-the bitlines at VDD. VCL is then held only by leakage and drifts up toward
-VDD, which the first read after a long standby must pull down again (section
-5).
+the bitlines at VDD. VCL and the replica's clamp node are then held only by
+leakage and drift up toward VDD. When RDE next rises, the control fires one
+wake-up strobe BST, which switches a boost sink of 26 to 38 uA, mirrored
+from IREF, onto each clamp node for about 6 ns at ss_cold and 3 ns at
+ff_hot. Both nodes then reach their read level before the wordline rises.
+BST fires only when a standby cycle has passed since RDE was last high, so
+a read or write that follows a read never sees it.
 
 The mode registers have no reset. After power-up, CLK must run with CS low
 through one falling edge before the first access, because a rising edge
@@ -113,14 +124,19 @@ CS         input          macro select, low for standby, sampled on the falling 
 WE         input          high for a write, low for a read, sampled on the falling edge
 A[3:0]     input          word address, registered on the rising edge
 D[15:0]    input          write data, held 2 ns after the rising edge of a write
-Q[15:0]    output         read data, held until the next read
+Q[15:0]    output         read data, held until the next read, buffered
 TRIM[2:0]  input          clamp width code, static
 IREF       input          4 uA into the pin, 1 pF of decoupling inside the macro
 VREP       analog output  replica read wordline behind 0.5 Mohm, up to 2 pF of load, for trim
 =========  =============  ===================================================================
 
 The macro benches drive the inputs through 500 ohm with 100 ps edges and
-load each Q with one kit inverter (sg13g2_inv_1) and 10 fF. IREF is driven
+load each Q with one kit inverter (sg13g2_inv_1) and 10 fF, the load that Q
+is characterised with. Each Q is driven by an inverter of its own, so a
+heavier load slows Q but never reaches the output latch. At tt every
+further fF adds 2.0 ps to a rising and 2.9 ps to a falling Q (16 sense
+amplifiers on the SAE driver with 10 and 30 fF on Q, schematic, nominal
+devices). IREF is driven
 from a 4 uA source of 10 Mohm with 0.2 pF, and VREP carries 2 pF with the
 meter of section 4. The 4 uA at IREF comes from the reference and is not
 part of the supply figures.
@@ -131,7 +147,9 @@ part of the supply figures.
 CLK runs at 50 MHz with a 50 % duty cycle, the only frequency that was
 simulated. CS and WE are sampled only on the falling edge before the access
 edge, so they must be valid half a cycle (10 ns) ahead of the rising edge
-and held through that falling edge. A is registered at the rising edge. D is
+and held through that falling edge. A CS edge after that falling edge,
+in the low phase, is ignored until the next falling edge. A is registered
+at the rising edge. D is
 taken by latches that close 0.8 to 1.3 ns after the rising edge of a write,
 so D must be held 2 ns after it. Q changes only in a read, and is held until
 the next one.

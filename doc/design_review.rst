@@ -191,7 +191,11 @@ says otherwise.
        node parks 24 to 66 mV above VCL, so the dummy wordline stands
        22 mV off WL0 at SAE.
      - serious
-     - WAKE_FIX
+     - A one-shot BST from the control fires only when RDE rises with a
+       standby cycle since RDE was last high. It switches a boost sink of
+       26 to 38 uA, mirrored from IREF, onto each clamp node for 6 ns at
+       ss_cold and 3 ns at ff_hot. The replica's clamp node carries 15 dummy
+       read pull-ups, so both nodes park at one standby level.
      - march_rows at every corner, whose first read follows a long standby
        (wordline_overshoot, replica_tracking), and its count of boosts
        outside a wake-up (boost_misfires)
@@ -201,7 +205,11 @@ says otherwise.
        so no workload closes it. The sense amplifiers take 72.8 uA in read
        cycles, mostly the latch's crowbar and the integrator reset.
      - serious
-     - ENERGY_FIX
+     - Both bleeds run at 8 uA (1:2 from the reference) with every clamp
+       segment half as wide, so each code keeps its level. The strobes into
+       the core keep only 10 fF of wire to the core's edge. Eight second
+       stages and sizings of the sense amplifier were tried and none was
+       kept (Husla design failures, sections 41 and 42).
      - power at tt (supply_current), sense_offset at tt, ss_cold and
        sf_cold, march_rows (sense_split), and the block breakdown of
        `make power-breakdown`
@@ -211,13 +219,27 @@ says otherwise.
        pushed 1.39 uA into VCL at ff_hot. The read pull-up's drain goes to
        VDD in every write with its well on VCL.
      - moderate
-     - WELL_FIX
-     - WELL_RUN
+     - The pass's n-well is on GC, which never stands below VCL and is the
+       pass's source when it conducts. In a block run of the full-size
+       clamp at ff_hot (schematic, before the clamps were halved) it pushes
+       0.225 uA into VCL in a write against 1.393 uA. The read pull-up is
+       left on its VCL well: in a block run of the same clamp with 16
+       drivers, one write at 1.32 V and 125 C adds 2.46 fC to VCL, which
+       ends the write 6.5 mV higher and is back within 7 uV at the next
+       read's clock edge. The kit's sg13_lv_pmos is a four-terminal
+       PSP device with source and drain junctions to its bulk only, so no
+       vertical PNP current to the substrate is modelled.
+     - a clamp block run at ff_hot (current into VCL in standby and in a
+       write), a block run of one write at 1.32 V and 125 C, and
+       standby_current
    * - R22
      - Q was the output latch's own node, so a customer's load on the pin
        loaded the held state.
      - moderate
-     - BUFFER_FIX
+     - Q is driven by an inverter on the hold latch's complement node.
+       With the characterised load (one sg13g2_inv_1 and 10 fF) it adds
+       9 ps at tt and 23 ps at ss_cold to the slower edge from SAE to Q,
+       and 2.0 to 2.9 ps for every further fF at tt.
      - march_rows at ss_cold (access_time) and power, both with one
        sg13g2_inv_1 and 10 fF on every Q
    * - R23
@@ -225,7 +247,10 @@ says otherwise.
        register mid-phase, so RD and SAE could fire with no wordline and
        move Q.
      - moderate
-     - CS_FIX
+     - The read phase that makes RD and SAE also takes the registered CS,
+       so a cycle whose falling edge sampled CS low runs no read strobe,
+       whatever CS does in its low phase. A late CS edge can still raise
+       RDE early, which only turns the bleed on.
      - march_rows, where CS rises in the low phase of a standby cycle and
        drops in the low phase of a read (mode_change)
    * - R24

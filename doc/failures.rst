@@ -572,16 +572,22 @@ starts both nodes set by .ic at 50 mV below VDD, the level of a long
 standby and the worst case for the first read. The standby bench keeps
 them hinted only, so that their drift draws no current of its own.
 
-44 A CS latch on the pass gate stopped at ss_cold
--------------------------------------------------
+44 Read strobes gated by the registered CS
+-----------------------------------------
 
 The first repair of the read-mode clock enable latched CS in a pass gate
 and keeper opened by CLK, and then in a clocked inverter. Both stopped at
 ss_cold with "timestep too small" at node CS about 1 ns after the falling
 edge, and 3 fF on CS did not help. The kit's latch clock gate
-(sg13g2_lgcp_1) now gates the read-mode register's clock. Its enable is
-latched while CLK is high, so a CS edge in the low phase can no longer
-make a clock edge mid-phase. It draws about 1 uA at tt.
+(sg13g2_lgcp_1) then gated the read-mode register's clock, which made a
+mid-phase clock edge impossible, but it runs with CLK in standby too: the
+standby bench read 9.13 uA at ff_hot against 7.81 uA, 8.7 % under the
+limit, and the power bench gained about 1 uA. The clock gate is now the
+AND gate it was, and the read phase that makes RD and SAE also takes the
+registered CS. A CS edge in the low phase of a standby cycle can still
+clock the read mode mid-phase, against its own data edge, but it can only
+raise RDE and turn the bleed on early. No read strobe, SAE or wordline
+follows until CS has been sampled high at a falling edge.
 
 45 Timestep too small at IREF in core_trim, with the shunt
 ----------------------------------------------------------
@@ -619,3 +625,19 @@ from nine mirror devices to five. The IREF capacitor's via3 land then stood
 drawn 0.3 um wide, as wide as the land. A first draw also rewrote the
 lines that the planted fault patches, and the patch no longer applied;
 those lines are kept as they were.
+
+47 Control current on the power workload
+----------------------------------------
+
+The control block drew 48.7 uA at tt in a deck of the control alone with
+the macro's loads on every strobe and the write and read workload of the
+power bench. Most of it is the charge of the strobes themselves: the PRE_N
+buffer 4.9 uA, RDE 3.7, WR 3.4, the SAE driver 3.3, RD 3.3, WRE 3.0,
+WLEN 3.0, gclk 2.6, the read-mode register 2.3 and the four address
+registers 0.8 to 1.4 uA each. The first stage of the WRE delay, which
+switched in every read, is now gated by the write mode and WRE is driven
+by a buf_2 instead of a buf_4, which saved 0.4 uA. The latch clock gate of
+failure 44 added 1.0 uA and the wake-up strobe's chain 0.8 uA in a run
+that holds one wake-up, so the control drew 50.0 uA in the same deck
+before the latch clock gate was taken out again. No saving was found that
+leaves the read path and SAE as they are.
