@@ -16,13 +16,15 @@ XFCS    cs_f         cs_f_n       clk_n        CS           VDD VDD VSS sg13g2_d
 * before and the register then stops in standby. CS_F falls while clk_n is
 * high, which ends that clock pulse early but makes no rising edge. A CS edge
 * in the low phase of a standby cycle does make a clock edge mid-phase, which
-* races its own data, so the read strobes below also wait for CS_F.
+* races its own data, so RDE and the read strobes also wait for CS_F.
 XOREAD  read_enable  CS           cs_f         read_mode    VDD VSS sg13g2_or3_1
 XGREAD  read_clock   clk_n        read_enable  VDD VSS sg13g2_and2_1
 XFREAD  read_mode    read_mode_n  read_clock   read_next    VDD VDD VSS sg13g2_dfrbp_1
 * CS_F and not RDE is the write mode, so no third register runs in standby
 XIWM    write_mode   read_mode    cs_f         VDD VSS sg13g2_nor2b_1
-XBRDE   RDE          read_mode    VDD VSS sg13g2_buf_2
+* RDE waits for CS_F too, so a read mode set mid-phase by a late CS
+* turns neither the bleed nor the wake-up boost on early.
+XBRDE   RDE          read_mode    cs_f         VDD VSS sg13g2_and2_2
 
 * clock gates
 XGCLK   gclk         CLK          cs_f         VDD VSS sg13g2_and2_2
@@ -189,8 +191,8 @@ XMOP15  D_R15        dx15_n       VDD          VDD  sg13_lv_pmos w=0.45u l=0.13u
 * read and write strobes
 * RD and WR gate the raw CLK rather than gclk. The write mode implies CS_F,
 * and CLK falls before the mode registers switch, so neither can race. A
-* read mode set mid-phase by a late CS can raise RDE, which only turns the
-* bleed on early, and without CS_F no read strobe or SAE follows.
+* read mode set mid-phase by a late CS raises no read strobe or SAE,
+* because the read phase waits for CS_F.
 XGRD    read_phase   CLK          read_mode    cs_f         VDD VSS sg13g2_and3_1
 XBRD    RD           read_phase   VDD VSS sg13g2_buf_4
 XBWR    WR           wclk         VDD VSS sg13g2_buf_4

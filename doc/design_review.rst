@@ -247,10 +247,10 @@ says otherwise.
        register mid-phase, so RD and SAE could fire with no wordline and
        move Q.
      - moderate
-     - The read phase that makes RD and SAE also takes the registered CS,
-       so a cycle whose falling edge sampled CS low runs no read strobe,
-       whatever CS does in its low phase. A late CS edge can still raise
-       RDE early, which only turns the bleed on.
+     - RDE and the read phase that makes RD and SAE also take the
+       registered CS, so a cycle whose falling edge sampled CS low turns on
+       no bleed, boost, read strobe or SAE, whatever CS does in its low
+       phase.
      - march_rows, where CS rises in the low phase of a standby cycle and
        drops in the low phase of a read (mode_change)
    * - R24

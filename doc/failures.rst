@@ -582,12 +582,17 @@ edge, and 3 fF on CS did not help. The kit's latch clock gate
 (sg13g2_lgcp_1) then gated the read-mode register's clock, which made a
 mid-phase clock edge impossible, but it runs with CLK in standby too: the
 standby bench read 9.13 uA at ff_hot against 7.81 uA, 8.7 % under the
-limit, and the power bench gained about 1 uA. The clock gate is now the
-AND gate it was, and the read phase that makes RD and SAE also takes the
-registered CS. A CS edge in the low phase of a standby cycle can still
-clock the read mode mid-phase, against its own data edge, but it can only
-raise RDE and turn the bleed on early. No read strobe, SAE or wordline
-follows until CS has been sampled high at a falling edge.
+limit, and the power bench gained about 1 uA. The clock gate went back to
+the AND gate it was, with the read phase that makes RD and SAE taking the
+registered CS too. march_rows at ss_cold then read the smallest split of
+its second sample, 51.4 mV against 68.1 mV, in the first read: the CS
+rise in the low phase of the first standby cycle clocked the read mode
+mid-phase, RDE rose 1.5 cycles early and the bleed settled VCL, and the
+wake-up boost then fired on a settled clamp at the falling edge that
+sampled CS high. RDE now waits for the registered CS as the read phase
+does, so a read mode set mid-phase by a late CS turns on neither the
+bleed, the boost, a read strobe nor SAE until CS has been sampled high at
+a falling edge.
 
 45 Timestep too small at IREF in core_trim, with the shunt
 ----------------------------------------------------------
@@ -641,3 +646,21 @@ failure 44 added 1.0 uA and the wake-up strobe's chain 0.8 uA in a run
 that holds one wake-up, so the control drew 50.0 uA in the same deck
 before the latch clock gate was taken out again. No saving was found that
 leaves the read path and SAE as they are.
+
+48 Replica gap at ff_hot from the VREP pin
+------------------------------------------
+
+With the clamps and bleeds halved (failure 46), march_rows at ff_hot put
+the dummy wordline 15.0 and 15.1 mV below the selected wordline at SAE on
+both mismatch samples, against 10.2 mV with the full-size clamps, while the
+held read of the trim bench kept VREP within 0.6 mV of the wordline at
+125 C. A rerun of the first sample's deck with the replica's clamp node and
+VCL saved showed the replica's node falling 55 mV when the wordlines rose,
+against 40 mV for VCL, and recovering more slowly. In a long standby the
+dummy wordline is pulled low and the VREP pin, with its 2 pF, discharges
+through the 0.5 Mohm isolation resistor. In the first reads the pin then
+draws about 1.8 uA from the dummy wordline, which is 22 % of the halved
+bleed. The same deck with VREP started at 0.9 V gave gaps of 2.2 and
+3.7 mV at SAE. A larger isolation resistor would cut the draw, but it also
+stretches the settling of the held read that production trim reads, and
+the resistor was not redrawn. The row stays open.
