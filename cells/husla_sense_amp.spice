@@ -11,9 +11,9 @@ XMN1  TAIL    SAE     VSS     VSS sg13_lv_nmos w=0.40u l=0.13u as=0.136p ad=0.13
 XMN2  DI_BL   BL      TAIL    VSS sg13_lv_nmos w=4.00u l=0.26u as=1.360p ad=1.360p ps=8.68u pd=8.68u
 XMN3  DI_BLB  BLB     TAIL    VSS sg13_lv_nmos w=4.00u l=0.26u as=1.360p ad=1.360p ps=8.68u pd=8.68u
 
-* integrator reset while SAE is low
-XMP1  DI_BL   SAE     VDD     VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
-XMP2  DI_BLB  SAE     VDD     VDD sg13_lv_pmos w=0.50u l=0.13u as=0.170p ad=0.170p ps=1.68u pd=1.68u
+* integrator reset while SAE is low, narrow for the SAE load
+XMP1  DI_BL   SAE     VDD     VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMP2  DI_BLB  SAE     VDD     VDD sg13_lv_pmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * latch supply switch
 XMP3  SAE_N   SAE     VDD     VDD sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
