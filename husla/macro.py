@@ -404,20 +404,29 @@ def run(session, name, cycles, code, preload=None, probes=(), temp=None, vdd=Non
     if warm:
         hint = next(line for line in text.splitlines() if line.startswith(".nodeset"))
         text = text.replace(hint, warm_start(session, f"{name}_warm", text, supply))
-    try:
-        results = session.run(name, text, temp=temp, vdd=vdd, include=INCLUDES)
-    except SimulationError:
-        # A run that stops with "timestep too small" is run again with a
-        # 1 Tohm shunt on every node. Neither setting finished every deck
-        # alone (failures 29 and 39), and the first log is kept.
-        log = session.folder / f"{name}.log"
-        if not log.is_file() or "Timestep too small" not in log.read_text():
-            raise
-        shunted = text.replace(SOLVER, SOLVER + " rshunt=1e12", 1)
-        results = session.run(f"{name}_shunt", shunted, temp=temp, vdd=vdd, include=INCLUDES)
+    results = run_deck(session, name, text, temp, vdd)
     if results.get("done") != 1:
         raise SimulationError(f"{name} did not finish")
     return waves(session, saved)
+
+
+def run_deck(session, name, text, temp, vdd):
+    """One macro deck, run again with a node shunt if it stops on its step.
+
+    A run that stops with "timestep too small" is run again with a 1 Tohm
+    shunt on every node. Neither setting finished every deck alone
+    (failures 29, 39 and 50), and the first log is kept.
+    """
+    try:
+        return session.run(name, text, temp=temp, vdd=vdd, include=INCLUDES)
+    except SimulationError:
+        log = session.folder / f"{name}.log"
+        if not log.is_file() or "Timestep too small" not in log.read_text():
+            raise
+        if SOLVER not in text:
+            raise
+        shunted = text.replace(SOLVER, SOLVER + " rshunt=1e12", 1)
+        return session.run(f"{name}_shunt", shunted, temp=temp, vdd=vdd, include=INCLUDES)
 
 
 def slot_levels(time, columns, codes, slot, start=0.0):
@@ -440,7 +449,7 @@ def held_read(session, name, codes=range(8), preload=None, probes=(), temp=None,
     supply = session.vdd if vdd is None else vdd
     codes = list(codes)
     text, saved = held_read_deck(supply, flat_core(session), codes, preload=preload, probes=probes)
-    results = session.run(name, text, temp=temp, vdd=vdd, include=INCLUDES)
+    results = run_deck(session, name, text, temp, vdd)
     if results.get("done") != 1:
         raise SimulationError(f"{name} did not finish")
     data = session.table("held_read.txt")

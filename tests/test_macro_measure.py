@@ -594,3 +594,30 @@ def test_phase_means_without_a_read_fail():
     time = np.arange(0, macro.rise(len(cycles)), STEP)
     with pytest.raises(SimulationError):
         supply.phase_means(time, np.zeros_like(time), cycles)
+
+
+# ---------------------------------------------------------------- shunted rerun
+class FakeSession:
+    def __init__(self, folder, log_text):
+        self.folder, self.log_text, self.decks = folder, log_text, []
+
+    def run(self, name, text, temp=None, vdd=None, include=()):
+        self.decks.append((name, text))
+        if "rshunt" not in text:
+            (self.folder / f"{name}.log").write_text(self.log_text)
+            raise SimulationError("ngspice exited 1")
+        return {"done": 1}
+
+
+def test_a_deck_that_stops_on_its_step_runs_again_shunted(tmp_path):
+    session = FakeSession(tmp_path, "doAnalyses: TRAN:  Timestep too small; time = 4e-10")
+    assert macro.run_deck(session, "trim_macro", macro.SOLVER + "\nR1 a 0 1k", None, None) == {"done": 1}
+    assert [name for name, _ in session.decks] == ["trim_macro", "trim_macro_shunt"]
+    assert "rshunt=1e12" in session.decks[1][1]
+
+
+def test_a_deck_that_fails_otherwise_is_not_rerun(tmp_path):
+    session = FakeSession(tmp_path, "Error: no such vector")
+    with pytest.raises(SimulationError):
+        macro.run_deck(session, "trim_macro", macro.SOLVER + "\nR1 a 0 1k", None, None)
+    assert len(session.decks) == 1
