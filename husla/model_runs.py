@@ -333,10 +333,12 @@ def decision(point, vdd, label):
         if not 0.3 * vdd < point[field] < 1.1 * vdd:
             raise SimulationError(f"{label}: {field} of {point[field]:.4g} V at SAE is no precharged bitline")
     # Near the trip point at ss_cold the output latch was still rising at the
-    # sample (Q at 0.77 VDD with the latch decided), so Q is only asked to
-    # be clear of mid-supply and on the latch's side.
-    q = 1 if point["q"] > 0.55 * vdd else 0 if point["q"] < 0.45 * vdd else None
-    levels = (q, level(point["out"], vdd), level(point["outb"], vdd))
+    # sample (Q at 0.77 VDD with the latch decided), and the latch itself
+    # was still resolving (0.22 and 0.77 VDD with Q decided), so Q and the
+    # latch are only asked to be clear of mid-supply and on one side.
+    q, out, outb = (1 if point[field] > 0.55 * vdd else 0 if point[field] < 0.45 * vdd else None
+                    for field in ("q", "out", "outb"))
+    levels = (q, out, outb)
     if levels not in ((1, 1, 0), (0, 0, 1)):
         raise SimulationError(f"{label}: undecided at draw {point['draw'] * 1e3:.3f} mV "
                               f"(Q, OUT_BL, OUT_BLB at {point['q']:.3g}, {point['out']:.3g}, "

@@ -473,3 +473,18 @@ def test_path_run_without_decoder_fails(monkeypatch, tmp_path):
              "husla_bitcell", "husla_clamp", "husla_wl_driver")
     with pytest.raises(SimulationError):
         runs.path_delays(session(monkeypatch, tmp_path, names), 4)
+
+
+def point_with(q, out, outb):
+    return {"draw": 0.001, "split": 0.001, "bl": VDD, "blb": VDD, "q": q, "out": out, "outb": outb}
+
+
+def test_a_latch_still_resolving_on_one_side_decides():
+    assert runs.decision(point_with(0.0, 0.22 * VDD, 0.77 * VDD), VDD, "low") is False
+    assert runs.decision(point_with(VDD, 0.77 * VDD, 0.22 * VDD), VDD, "high") is True
+
+
+@pytest.mark.parametrize("out, outb", [(0.5, 0.9), (0.1, 0.5)])
+def test_a_latch_output_near_mid_supply_is_undecided(out, outb):
+    with pytest.raises(SimulationError):
+        runs.decision(point_with(0.0, out * VDD, outb * VDD), VDD, "mid")
