@@ -7,9 +7,10 @@ Husla corner crossings
 The shortest bench of each block (snm, write_margin, sense_offset, trim
 and march_rows) was run once at each crossing of the specification's
 ranges below, with two mismatch samples, on the extracted core and the
-schematic periphery. Ranges give the two samples. The runs were made by
-``make crossings`` from commit 6e25e8b, whose sign-off commands are listed
-below. They are records, not sign-off runs.
+schematic periphery. Ranges give the two samples. The runs were made with
+the commands of ``make crossings`` on the circuits of commit 16451f2, and
+for the sf_high case with the held read's shunted rerun of that commit.
+They are records, not sign-off runs.
 
 .. list-table::
    :header-rows: 1
@@ -74,102 +75,107 @@ offset, not a sigma.
      - wl_overshoot_mv
      - precharge_gap_ps
    * - ss_cold
-     - 426.5 to 430.5
+     - 428.4 to 433.5
      - 276.8 to 285.3
-     - -4.473 to 18.24
+     - -4.47 to 18.27
      - 6
-     - 0.7816
-     - 1.186
+     - 0.7809
+     - 1.192
      - 0
-     - 5.681 to 5.842
-     - 32.99 to 41.19
-     - 18.91 to 36.64
-     - 155.3 to 156
-     - 884.1 to 986.5
+     - 6.528 to 6.752
+     - 9.834 to 10.05
+     - 86.39 to 90.39
+     - 74.9 to 75.66
+     - 953.4 to 996.4
    * - ff_low
-     - 284.5 to 285
+     - 279.2 to 292.5
      - 394 to 395.2
-     - -6.953 to 24.16
+     - -6.81 to 24.41
      - 1
-     - 0.6594
-     - 0.6162
+     - 0.6547
+     - 0.6208
      - 0
-     - 3.729 to 3.811
-     - 7.083 to 8.717
-     - 822.9 to 856.5
-     - 24.27 to 26.35
-     - 563.3 to 590.3
+     - 4.278 to 4.445
+     - 14.3 to 16.62
+     - 895.1 to 911.9
+     - 26.58 to 27.56
+     - 583.2 to 621.2
    * - sf_high
-     - 357.2 to 359.4
+     - 351.1 to 364.1
      - 450.3 to 454.7
-     - -7.32 to 21.03
+     - -7.205 to 21.24
      - 2
-     - 0.9497
-     - 0.9176
+     - 0.9464
+     - 0.9649
      - 0
-     - 3.13 to 3.191
-     - 6.255 to 8.97
-     - 1119 to 1130
-     - 26.29 to 27.62
-     - 468.6 to 486.8
+     - 3.605 to 3.715
+     - 11.86 to 12.52
+     - 1154 to 1155
+     - 24.2 to 28.36
+     - 477.7 to 510
    * - fs_low
-     - 376.5 to 380.7
+     - 376.9 to 386.4
      - 345.9 to 354.5
-     - -5.132 to 19.98
+     - -5.063 to 20.02
      - 5
-     - 0.6324
-     - 0.7021
+     - 0.6315
+     - 0.7044
      - 0
-     - 4.553 to 4.689
-     - 16.43 to 27.92
-     - 224.4 to 270.9
-     - 66.37 to 68.74
-     - 718.8 to 783
+     - 5.255 to 5.432
+     - 9.093 to 9.565
+     - 341.8 to 356.4
+     - 61.53 to 62.7
+     - 757.5 to 798.6
    * - ss_passives_best
-     - 426.5 to 430.5
+     - 428.4 to 433.5
      - 276.8 to 285.3
-     - -4.473 to 18.24
+     - -4.47 to 18.27
      - 6
-     - 0.7816
-     - 0.6553
+     - 0.7809
+     - 0.6584
      - 0
-     - 5.69 to 5.852
-     - 57.71 to 90.63
-     - 15.33 to 30.24
-     - 135.1 to 145.3
-     - 884.2 to 986.3
+     - 6.522 to 6.752
+     - 16.41 to 16.53
+     - 81.45 to 89.52
+     - 75.36 to 75.63
+     - 953.4 to 996.4
    * - ff_passives_worst
-     - 295 to 297.1
+     - 288 to 304.1
      - 529.7 to 530.2
-     - -9.358 to 23.39
+     - -9.142 to 23.77
      - 1
-     - 0.7768
-     - 1.209
+     - 0.7722
+     - 1.219
      - 0
-     - 2.783 to 2.834
-     - 7.69 to 8.926
-     - 1142 to 1146
-     - 19.06 to 20.18
-     - 418.6 to 426.6
+     - 3.189 to 3.313
+     - 11.69 to 12.75
+     - 1143 to 1144
+     - 20.71 to 21.68
+     - 425.1 to 450.3
 
 2 Findings
 ----------
 
-Every case read every bit. Production trim picked a code at every
+Every case read every bit, production trim picked a code at every
 crossing, and the read SNM and write margin stay far above their rows.
-The rows that miss at the crossings are the ones open on the pending list
-at ss_cold, and they miss for the same reason: at -40 C the read pull-up
-has little overdrive and the dummy wordline rises behind the selected
-one. replica_tracking reads up to 41 mV at ss, 28 mV at fs and 1.08 V,
-and 91 mV at ss with best-case passives. The split at SAE and the
-wordline overshoot on the first read miss at ss as at ss_cold. No other
-row misses at a crossing.
+The smallest split at SAE is 81 mV (ss with best-case passives), the
+largest wordline overshoot 76 mV and the smallest precharge gap 425 ps, so
+those rows hold at every crossing. Two things miss. The replica gap reads
+up to 16.6 mV at ff and 1.08 V and 16.5 mV at ss with best-case passives,
+against 15 mV, for the reason the replica_tracking row misses at ff_hot:
+the VREP pin, discharged in the long standby before the run, draws its
+charge from the dummy wordline in the first reads, more with the lower
+resistance of best-case passives (Husla design failures, section 48). The
+sense offset columns give each sample's offset, not a sigma, and reach
+24 mV in one sample, as the tails of the 30-sample runs do. In the sf_high
+case the held read of sample 1 stopped with "timestep too small" at a TRIM
+pin and finished in its shunted rerun (section 50 of the same).
 
 The trimmed wordline follows VDD one for one. The wordline_range row is
 judged at 1.2 V, where it holds from -40 to 125 C. At 1.08 V and -40 C the
-level is 0.640 V and at 1.32 V and 125 C 0.973 V, outside the 0.66 to
+level is 0.638 V and at 1.32 V and 125 C 0.972 V, outside the 0.66 to
 0.93 V window of that row. The table below gives the level at tt on code 4
-with nominal devices, from the trim sweep of the same target.
+with nominal devices, from the trim sweep of the same runs.
 
 .. list-table::
    :header-rows: 1
@@ -179,14 +185,14 @@ with nominal devices, from the trim sweep of the same target.
      - 1.2 V
      - 1.32 V
    * - -40 C
-     - 0.640 V
-     - 0.758 V
-     - 0.876 V
+     - 0.638 V
+     - 0.756 V
+     - 0.875 V
    * - 27 C
-     - 0.671 V
-     - 0.789 V
-     - 0.907 V
+     - 0.670 V
+     - 0.788 V
+     - 0.906 V
    * - 125 C
-     - 0.737 V
-     - 0.855 V
-     - 0.973 V
+     - 0.736 V
+     - 0.854 V
+     - 0.972 V

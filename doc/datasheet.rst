@@ -172,7 +172,7 @@ A hold after the rising edge             5           ns    bench drive, not simu
 D hold after the rising edge of a write  2           ns    deck of the control block alone, latch closing at 0.8 to 1.3 ns
                                                            (nominal devices at tt, ss at 1.08 V and -40 C, ff at 1.32 V and
                                                            125 C)
-Access time, CLK to Q                    3.23  6.68  ns    march_rows, extracted core, sign-off of commit ec827a0 (ff_hot
+Access time, CLK to Q                    3.20  6.75  ns    march_rows, extracted core, sign-off of commit e339ea9 (ff_hot
                                                            sample 2 and ss_cold sample 1), limit 8 ns
 =======================================  ====  ====  ====  ================================================================
 
@@ -195,38 +195,38 @@ the code, when a step lies outside 5 to 40 mV, or when no code reads within
 
 Each bench that uses the read wordline first runs this trim on the whole
 macro at 27 C and 1.2 V, with the corner's process and mismatch sample, and
-then runs at its corner on the chosen code. The sign-off of commit 6315074
+then runs at its corner on the chosen code. The sign-off of commit e339ea9
 chose the codes below on the extracted core.
 
 =======  ====  ================  ======  =====================
 Corner   Code  Trimmed wordline  Error   VREP against wordline
 =======  ====  ================  ======  =====================
-tt       4     0.789 V           9.3 mV  0.90 mV
-ss_cold  6     0.782 V           1.6 mV  1.19 mV
-ff_hot   1     0.777 V           3.2 mV  0.66 mV
-sf_cold  2     0.774 V           5.6 mV  1.20 mV
-fs_hot   5     0.785 V           5.2 mV  0.66 mV
+tt       4     0.788 V           7.9 mV  0.90 mV
+ss_cold  6     0.781 V           0.9 mV  1.19 mV
+ff_hot   1     0.772 V           7.8 mV  0.66 mV
+sf_cold  2     0.771 V           8.6 mV  1.21 mV
+fs_hot   5     0.784 V           4.2 mV  0.66 mV
 =======  ====  ================  ======  =====================
 
 .. figure:: trim_codes.png
 
    VREP against the TRIM code at 27 C and 1.2 V for each process corner,
-   from the trim runs of the sign-off of commit 6315074 on the extracted
+   from the trim runs of the sign-off of commit e339ea9 on the extracted
    core, drawn by ``doc/plot_trim.py``. The band is the 30 mV window of the
    wordline_trim row.
 
 The trimmed level follows VDD one for one and rises with temperature. The
 table below gives it at tt on code 4 with nominal devices, from the trim
-sweep of ``make crossings`` on the extracted core of commit 6e25e8b. The
+sweep of ``make crossings`` on the extracted core of commit 16451f2. The
 wordline_range row (0.66 to 0.93 V) is judged at 1.2 V only, where the level
-stays between 0.744 and 0.856 V at all five corners.
+stays between 0.744 and 0.855 V at all five corners.
 
 ===========  =======  =======  =======
 Temperature  1.08 V   1.2 V    1.32 V
 ===========  =======  =======  =======
--40 C        0.640 V  0.758 V  0.876 V
-27 C         0.671 V  0.789 V  0.907 V
-125 C        0.737 V  0.855 V  0.973 V
+-40 C        0.638 V  0.756 V  0.875 V
+27 C         0.670 V  0.788 V  0.906 V
+125 C        0.736 V  0.854 V  0.972 V
 ===========  =======  =======  =======
 
 5 Power and standby
@@ -234,30 +234,51 @@ Temperature  1.08 V   1.2 V    1.32 V
 
 The table below gives the supply figures. The active figure is the mean VDD
 current while words 0 to 4 of the checkerboard are written and read in turn
-at 50 MHz. Neighbouring words hold opposite data, and D, Q and A0 toggle in
-each pair.
+at 50 MHz. Neighbouring words hold opposite data, so D, Q and A0 toggle in
+each pair. The mean is taken over the second to fifth pairs, because the
+first pair also wakes the clamps from standby.
 
 ================================  ======  ========  ======  =====================================================
 Figure                            Corner  Value     Limit   Run
 ================================  ======  ========  ======  =====================================================
-Supply current, write and read    tt      140.3 uA  130 uA  power, sign-off of commit ec827a0, open
-Standby current, CLK running      ff_hot  7.81 uA   10 uA   standby, sign-off of commit ec827a0
-Standby current, CLK stopped low  ff_hot  6.36 uA           standby, sign-off of commit ec827a0
+Supply current, write and read    tt      129.4 uA  130 uA  power, sign-off of commit e339ea9
+Energy of a read                  tt      3.68 pJ           ``make power-breakdown``, commit da7b4c9
+Energy of a write                 tt      2.56 pJ           ``make power-breakdown``, commit da7b4c9
+Charge of one wake-up             tt      0.59 pC           march_rows, sign-off of commit e339ea9, the low
+                                                            phase before the first read against an idle one
+Standby current, CLK running      ff_hot  8.02 uA   10 uA   standby, sign-off of commit e339ea9
+Standby current, CLK stopped low  ff_hot  6.57 uA           standby, sign-off of commit e339ea9
 Standby current, mean + 3 sigma   ff_hot  8.05 uA   10 uA   ``make standby-mismatch``, 10 samples, commit 6e25e8b,
                                                             before the clamp pass was widened
 ================================  ======  ========  ======  =====================================================
 
-The supply current misses its limit by 7.9 %. Most of it is the charge of
-the bitlines in each write and read, the crowbar current of the sense
-amplifiers and the control strobes (Husla design failures, section 25).
-The wider clamp gate pass and the longer SAE delay added 2.8 uA (sections
-37 and 38 of the same).
+The supply current meets its limit with 0.5 % in hand, not the 10 % that a
+figure on the schematic periphery should keep. The table below gives the
+current of each block over the read cycles and over the write cycles of the
+same window (commit da7b4c9, before the sense amplifier's reset devices
+were narrowed). The bitlines, recharged by the precharge after every read
+and write, the sense amplifiers and the control strobes take most of it. Every write-read workload that was tried drew within 2 % of the
+bench's (Husla design review, R20). That comparison was made on the design
+before the clamps were halved and was not repeated.
+
+=============================  ======  ======
+Block                          Read    Write
+=============================  ======  ======
+Control (uA)                   40.77   53.13
+Decoder (uA)                   4.62    6.99
+Core (uA)                      24.82   12.75
+Precharge (uA)                 25.59   31.60
+Write drivers (uA)             0.00    1.64
+Sense amplifiers (uA)          57.59   0.36
+Total (uA)                     153.40  106.50
+=============================  ======  ======
 
 In standby the bleed is off and only the CS register is clocked. VCL drifts
-up toward VDD, and RDE rises half a cycle before a read so that the bleed
-can pull it down. At ss_cold that half cycle is too short, and the first
-read after a long standby starts with the wordline 128 mV above its settled
-level (wordline_overshoot row, open). The read is still correct.
+up toward VDD. The wake-up boost pulls it and the replica's node back to
+their level before the first read (section 1.5), and the first read after a
+long standby now overshoots no more than the others (75.7 mV at
+ss_cold). The charge of one wake-up is taken from VDD once, in the low
+phase before the first read after standby.
 
 6 Corners
 ---------
@@ -285,17 +306,14 @@ kept in Husla corner crossings, section 1.
 
 The table below gives every row of the specification and the project's rows,
 with the worst figure over the corners and mismatch samples that the row
-names. The figures come from the sign-off that CI made on a clean clone of
-commit ec827a0, and Run names the bench that made each one. That sign-off
-closed SIGNOFF FAIL for the macro only because its pending list still held
-the sense_split row, which the run met and which has since been taken off
-the list. CI on a clean clone of commit 658d578 then gave the same figures
-and closed SIGNOFF OPEN, every failing row standing on the pending list.
-The drawn core closed SIGNOFF PASS in both. In the View column, extracted
-core means the bench simulated the core's extracted netlist (wiring
-capacitance, no wire resistance) with the schematic periphery, schematic
-means a block's own schematic, model a figure of the Python model (section
-8), logic a simulation in Icarus and BIST flow the routed BIST (section 9).
+names. The figures come from the sign-off of commit e339ea9, made by .ci/run on a clean clone in a fresh folder with an empty HOME,
+and Run names the bench that made each one. The macro closed SIGNOFF OPEN,
+every failing row standing on the pending list, and the drawn core SIGNOFF
+PASS. In the View column, extracted core means the bench simulated the
+core's extracted netlist (wiring capacitance, no wire resistance) with the
+schematic periphery, schematic means a block's own schematic, model a
+figure of the Python model (section 8), logic a simulation in Icarus and
+BIST flow the routed BIST (section 9).
 
 ============================  =================================  ================  =======================  ==============  =============
 Row                           Limit                              Result            Worst at                 View            Run
@@ -303,18 +321,18 @@ Row                           Limit                              Result         
 checkerboard_all_bits         0 errors                           0                 tt                       extracted core  march_full
 inverse_all_bits              0 errors                           0                 tt                       extracted core  march_inverse
 checkerboard_rows             0 errors                           0                 5 corners, 2 samples     extracted core  march_rows
-access_time                   8 ns or less                       6.68 ns           ss_cold, sample 1        extracted core  march_rows
-replica_tracking              15 mV or less                      22.2 mV, open     ss_cold, sample 1        extracted core  march_rows
-read_snm                      70 mV or more, mean minus 3 sigma  268.3 mV          fs_hot, 30 samples       schematic       snm
-read_snm_stretch              90 mV or more, mean minus 3 sigma  268.3 mV          fs_hot, 30 samples       schematic       snm
+access_time                   8 ns or less                       6.75 ns           ss_cold, sample 1        extracted core  march_rows
+replica_tracking              15 mV or less                      19.3 mV, open     ff_hot, sample 1         extracted core  march_rows
+read_snm                      70 mV or more, mean minus 3 sigma  266.8 mV          fs_hot, 30 samples       schematic       snm
+read_snm_stretch              90 mV or more, mean minus 3 sigma  266.8 mV          fs_hot, 30 samples       schematic       snm
 write_margin                  150 mV or more, worst sample       220.8 mV          sf_cold, sample 9 of 30  schematic       write_margin
-wordline_trim                 within 30 mV of 0.78 V at 27 C     9.3 mV            tt, code 4               extracted core  trim
-wordline_trim, core alone     within 30 mV of 0.78 V at 27 C     9.3 mV            tt, code 4               extracted core  core_trim
-wordline_range                0.66 to 0.93 V, -40 to 125 C       0.744 to 0.856 V  ss_cold, -40 and 125 C   extracted core  trim
-supply_current                130 uA or less                     140.3 uA, open    tt                       extracted core  power
-standby_current               10 uA or less                      7.81 uA           ff_hot                   extracted core  standby
-model_access                  within 15 %                        1.12 %            sf_cold                  model           model
-read_failure_stretch          below 1e-6 a bit at 1.08 V         9.5e-4, missed    ss_cold                  model           model
+wordline_trim                 within 30 mV of 0.78 V at 27 C     8.6 mV            sf_cold, code 2          extracted core  trim
+wordline_trim, core alone     within 30 mV of 0.78 V at 27 C     7.9 mV            tt, code 4               extracted core  core_trim
+wordline_range                0.66 to 0.93 V, -40 to 125 C       0.744 to 0.855 V  ss_cold, -40 and 125 C   extracted core  trim
+supply_current                130 uA or less                     129.4 uA          tt                       extracted core  power
+standby_current               10 uA or less                      8.02 uA           ff_hot                   extracted core  standby
+model_access                  within 15 %                        1.01 %            tt                       model           model
+read_failure_stretch          below 1e-6 a bit at 1.08 V         1.0e-3, missed    ss_cold                  model           model
 bist_bench                    0 failures                         0                 tt                       logic           bist
 bist_reset                    0 unknown outputs after reset      0                 tt                       logic           bist
 bist_route                    0 violations                       0                 tt                       BIST flow       bist_flow
@@ -322,22 +340,24 @@ bist_setup_slow               0 ns or more, 5 % derate           7.336 ns       
 bist_hold_slow                0 ns or more, 5 % derate           0.343 ns          slow corner              BIST flow       bist_flow
 bist_setup_fast               0 ns or more, 5 % derate           8.195 ns          fast corner              BIST flow       bist_flow
 bist_hold_fast                0 ns or more, 5 % derate           0.114 ns          fast corner              BIST flow       bist_flow
-sense_split (project)         48 mV or more                      62.2 mV           ss_cold, sample 1        extracted core  march_rows
-wordline_overshoot (project)  100 mV or less                     128.2 mV, open    ss_cold, sample 1        extracted core  march_rows
-precharge_gap (project)       200 ps or more                     414.7 ps          ff_hot, sample 1         extracted core  march_rows
-sense_offset (project)        8 mV or less, sigma of 30 samples  9.27 mV, open     tt                       schematic       sense_offset
+sense_split (project)         48 mV or more                      86.4 mV           ss_cold, sample 2        extracted core  march_rows
+wordline_overshoot (project)  100 mV or less                     75.7 mV           ss_cold, sample 2        extracted core  march_rows
+precharge_gap (project)       200 ps or more                     425.0 ps          ff_hot, sample 2         extracted core  march_rows
+mode_change (project)         0 Q bits or cells moved            0                 5 corners, 2 samples     extracted core  march_rows
+boost_misfires (project)      0                                  0                 5 corners, 2 samples     extracted core  march_rows
+sense_offset (project)        8 mV or less, sigma of 30 samples  9.24 mV, open     tt                       schematic       sense_offset
 ============================  =================================  ================  =======================  ==============  =============
 
-Four rows are open. At ss_cold the worst replica gap (22.2 mV, the
-replica below the selected wordline at SAE) and the wordline overshoot
-(128.2 mV) both fall in the first read after a long standby, which starts
-with VCL drifted toward VDD. The reads that follow a write keep the replica within
-10 mV since the clamp's gate pass was widened into a well of its own
-(Husla design failures, sections 36 and 37). The smallest split at SAE is
-62.2 mV, 7.8 offset sigmas at ss_cold. The offset sigma of the sense
-amplifier is 9.27 mV at tt on floating bitlines, 7.92 mV at ss_cold and
-7.96 mV at sf_cold (section 27 of the same). The supply current is
-discussed in section 5. All bits are read correctly at all five corners.
+Two rows are open. The replica gap stays within 13.9 mV at four corners,
+and at ff_hot the VREP pin, discharged in a long standby, draws about
+1.8 uA from the dummy wordline in the first reads, against the 8 uA bleed
+(Husla design failures, section 48). The offset sigma of the sense
+amplifier on floating bitlines is 9.24 mV at tt, 7.92 mV at ss_cold and 7.96 mV at sf_cold (sections 27, 41 and 42 of the
+same). The smallest split at SAE is 86.4 mV, 10.9 offset sigmas at
+ss_cold. The supply current is discussed in section 5. All bits are read
+correctly at all five corners, no wake-up boost fired outside the first
+read after standby, and the CS edges in low phases moved no Q bit and no
+cell.
 
 The sign-off planted four faults, two in circuits, one in the layout and
 one in the logic, and each was caught as the table below shows.
@@ -346,16 +366,17 @@ one in the logic, and each was caught as the table below shows.
 Fault                                         Caught by                        Figure
 ============================================  ===============================  ==============================
 Bitcell pull-ups at the pull-down width       write_margin                     102.2 mV at sf_cold, sample 12
-Address clock gate enable tied to VDD         standby_current                  34.29 uA at ff_hot
-Main clamp's TRIM wires swapped in layout     wordline_trim of the core alone  59.4 mV at ff_hot
+Address clock gate enable tied to VDD         standby_current                  34.03 uA at ff_hot
+Main clamp's TRIM wires swapped in layout     wordline_trim of the core alone  56.4 to 60.3 mV, 3 corners
 BIST compares inverse pass with plain one     bist_bench                       1 failure
 ============================================  ===============================  ==============================
 
 The wide pull-up also moves the model. At tt with nominal devices the model
-bench gives a write margin of 396.3 mV and a read SNM of 393.1 mV on the
-clean cells in the same sign-off, and 248.0 mV and 419.6 mV on a copy of
-commit ec827a0 with the fault's patch applied (``signoff sim`` of the
-model bench at tt, outside CI).
+bench gave a write margin of 396.3 mV and a read SNM of 393.1 mV on the
+clean cells in the CI sign-off of commit ec827a0, and 248.0 mV and
+419.6 mV on a copy of that commit with the fault's patch applied
+(``signoff sim`` of the model bench at tt, outside CI). The bitcell has not
+changed since.
 
 .. figure:: butterfly.png
 
@@ -419,31 +440,31 @@ again at 1.08 V for the failure probability where the corner's supply
 differs, and one read of word 0 on the whole macro with the extracted core
 straight out of standby. It prints the model's figures, the access time of
 that read and the model's error against it. The table below gives its
-figures at each corner from the sign-off of commit ec827a0 (nominal
+figures at each corner from the sign-off of commit e339ea9 (nominal
 devices, the code that production trim picks on the replica block).
 
 ============================  ======  =======  =======  ======  ======  =======  ======  =======  ======  ========
 Corner                        Code    C BL     WL       Read    SNM     SNM -3s  Write   Model    Array   Error
                                       (fF)     (V)      (uA)    (mV)    (mV)     (mV)    (ns)     (ns)    (%)
 ============================  ======  =======  =======  ======  ======  =======  ======  =======  ======  ========
-tt                            4       29.45    0.790    23.0    393.1   360.7    396.3   4.067    4.067   0.004
-ss_cold                       6       29.63    0.626    2.23    438.3   406.2    279.6   6.542    6.491   0.78
-ff_hot                        1       29.28    0.951    58.1    305.0   272.4    527.6   3.210    3.198   0.40
-sf_cold                       2       29.57    0.632    3.77    437.6   408.8    259.0   5.225    5.167   1.12
-fs_hot                        5       29.35    0.975    55.1    301.9   268.9    548.2   3.737    3.747   0.28
+tt                            4       29.44    0.789    22.8    393.6   361.2    396.3   4.093    4.135   1.01
+ss_cold                       6       29.59    0.626    2.21    438.4   406.3    279.6   6.597    6.625   0.43
+ff_hot                        1       29.28    0.947    57.5    306.2   273.6    527.6   3.222    3.226   0.12
+sf_cold                       2       29.56    0.629    3.65    438.1   409.5    259.0   5.248    5.286   0.71
+fs_hot                        5       29.33    0.974    55.0    302.3   269.3    548.2   3.762    3.790   0.73
 ============================  ======  =======  =======  ======  ======  =======  ======  =======  ======  ========
 
 At 1.08 V the model gives the read-failure probabilities per bit below,
 for the corner's process and temperature. The SNM tail is below 1e-150 at
 every corner, so the failure is the tail of the bitline split at SAE below
 the sense offset. At ss_cold and sf_cold the weakest cell current leaves
-311 and 428 mV of split with a sigma of about a quarter of it, and the
+290 and 413 mV of split with a sigma of about a quarter of it, and the
 stretch row's 1e-6 is missed there.
 
 =======  ========  ========  ========  ========  ========
          tt        ss_cold   ff_hot    sf_cold   fs_hot
 =======  ========  ========  ========  ========  ========
-pfail    8.3e-12   9.5e-4    3.6e-33   5.1e-5    2.5e-32
+pfail    1.2e-11   1.0e-3    2.0e-32   6.7e-5    4.3e-32
 =======  ========  ========  ========  ========  ========
 
 The access time is set by the SAE delay chain and the sense amplifier's
@@ -452,16 +473,16 @@ The block runs of the control path and the sense amplifier therefore carry
 the model's access time, and the cell current enters only through the
 logarithm of the split. The model's mean minus three sigma of the read SNM
 was checked once against the 30-sample snm runs of the same sign-off, as
-the table below shows. The two agree within 5.1 mV.
+the table below shows. The two agree within 3.9 mV.
 
 =======  ================  ==================
 Corner   Model (mV)        30 samples (mV)
 =======  ================  ==================
-tt       360.7             360.7
-ss_cold  406.2             411.3
-ff_hot   272.4             271.5
-sf_cold  408.8             411.2
-fs_hot   268.9             268.3
+tt       361.2             357.3
+ss_cold  406.3             404.8
+ff_hot   273.6             271.5
+sf_cold  409.5             406.5
+fs_hot   269.3             266.8
 =======  ================  ==================
 
 ``make model-sweep`` runs the model's block runs at tt on a grid of 1.08,
@@ -472,7 +493,8 @@ fs_hot   268.9             268.3
 .. figure:: model_access.png
 
    Read access time of the model at tt on the production code, against
-   supply at -40, 27 and 125 C, from ``make model-sweep`` on commit ec827a0.
+   supply at -40, 27 and 125 C, from ``make model-sweep`` on commit ec827a0,
+   before the clamps were halved. The sweep was not run again.
 
 .. include:: model_sweep.rst
 
@@ -522,7 +544,7 @@ Flow run time                          1.3 min on 2 threads
 =====================================  ======================================
 
 The figures come from the bist and bist_flow benches of the sign-off of
-commit ec827a0. The hold slack at the fast corner is the smallest margin of
+commit e339ea9, and equal those of commit ec827a0. The hold slack at the fast corner is the smallest margin of
 the logic.
 
 10 Layout
@@ -534,35 +556,37 @@ carries its own substrate tie and Metal2 VSS shields at its edges, and is
 mirrored into the array. The 16 drivers sit on the row pitch at the array's
 left edge with their read pull-ups in one n-well tied to VCL. The main and
 replica clamp segments are interleaved, and the bleed mirrors with the IREF
-diode form one matched group with dummies at its ends. The table below gives
+diode form one matched group with dummies at its ends. The boost mirrors
+of both clamps are interleaved in a row of their own, and the replica's 15
+dummy read pull-ups share its clamp node's n-well. The table below gives
 the figures of the drawn core. The area is reported and bound by no row.
 
 =======================================================  ======================================================
 Figure                                                   Value
 =======================================================  ======================================================
-Core area                                                12707 um2, 81.5 x 156.0 um
+Core area                                                12195 um2, 81.9 x 148.9 um
 DRC in the kit's deck                                    no violation (antenna rules not run)
-LVS                                                      1959 devices and 59 ports match
+LVS                                                      2002 devices and 60 ports match
 Largest distance from N+ outside a well to a tie (LU.b)  15.69 um, limit 20 um
 Wide-metal spacing violations                            none
 Extracted bitline wiring                                 20.0 to 20.8 fF, 14.7 fF of it to the shields
 Extracted wordline wiring                                4.81 to 4.85 fF (dummy wordline 11.5 fF with 18 gates)
-Extracted VCL and replica VCL wiring                     177 and 140 fF
+Extracted VCL and replica VCL wiring                     177 and 140 fF, before the clamps were halved
 =======================================================  ======================================================
 
-The area, DRC, LVS and the VCL wiring come from the core's configuration in
-the CI sign-off of commit 658d578, from the extracted layout. The bitline and
-wordline wiring come from the extraction of the sign-off of commit 6315074,
-before the clamp's gate pass was redrawn. The LU.b and wide-metal figures
-come from the project's rule script (``make rules``), which the CI run of
-commit 658d578 ran on its GDS.
+The area, DRC and LVS come from the core's configuration in the sign-off of
+commit e339ea9, from the extracted layout. The VCL wiring comes from the
+CI sign-off of commit 658d578, and the bitline and wordline wiring from the
+extraction of the sign-off of commit 6315074, both before the clamps were
+redrawn. The LU.b and wide-metal figures come from the project's rule
+script (``make rules``), run on the GDS of commit e339ea9.
 
 .. figure:: husla_core.png
 
    The drawn core (array top right, drivers at its left edge, clamp,
    replica and bleed below), rendered with KLayout by
    ``doc/plot_layout.py`` from the GDS that ``make layout`` draws from
-   commit 658d578.
+   commit e339ea9.
 
 11 Benches and run time
 -----------------------
@@ -582,48 +606,51 @@ tests of the project's scripts, ``make BENCH CORNER=NAME`` one bench at one
 corner, and ``make signoff`` both configurations as CI runs them.
 ``make plots`` draws the figures of sections 4, 7 and 10.
 
-The table below gives the runs of each bench in the sign-off that CI made on
-a clean clone of commit 658d578, and their time, read from the file times
-of the run folders. Each ngspice run used one thread, and 8 ran in parallel
-on 8 cores, so the time of a run is about its CPU time, except for the
-flow, which ran OpenROAD on 2 threads. The second tt sample of march_rows
-stopped with "timestep too small" and was run again with the node shunt
-(Husla design failures, section 39), and its time counts both runs. The
-figures of that sign-off equal those of commit ec827a0 in section 7.
+The table below gives the CPU time of each bench in the sign-off that CI
+made on a clean clone of commit 16451f2, beside that of commit 658d578
+before the wake-up boost, the halved clamps and the low-phase CS cases,
+read from the file times of the run folders. Each ngspice run used one
+thread, and 8 ran in parallel on 8 cores, so the time of a run is about
+its CPU time, except for the flow, which ran OpenROAD on 2 threads.
 
-===============  =================================================  ==========================  ======================  =========
-Bench            Rows                                               Runs                        Time a run (min)        Sum (min)
-===============  =================================================  ==========================  ======================  =========
-march_full       checkerboard_all_bits                              tt                          9.7                     9.7
-march_inverse    inverse_all_bits                                   tt                          9.7                     9.7
-march_rows       checkerboard_rows, access_time, replica_tracking,  5 corners x 2 samples       3.7 to 6.9, median 4.4  45.8
-                 sense_split, wordline_overshoot, precharge_gap
-trim             wordline_trim, wordline_range                      5 corners x 3 temperatures  0.8 to 1.6, median 1.3  18.7
-snm              read_snm, read_snm_stretch                         5 corners x 30              0.09 to 0.17            18.4
-write_margin     write_margin                                       5 corners x 30              under 0.01              0.8
-power            supply_current                                     tt                          4.1                     4.1
-standby          standby_current                                    ff_hot                      1.8                     1.8
-sense_offset     sense_offset                                       3 corners x 30              0.28 to 0.35            27.6
-model            model_access, read_failure_stretch                 5 corners                   2.7 to 5.0, median 3.8  18.9
-bist             bist_bench, bist_reset                             1                           under 0.1               0.0
-bist_flow        bist_route and the four slack rows                 1                           1.3 wall, 2 threads     1.3
-core_trim        wordline_trim of the core                          3 corners                   0.6                     1.9
-bitcell fault    write_margin on the patched copy                   5 corners x 30              under 0.01              0.9
-clock gate       standby_current on the patched copy                ff_hot                      2.4                     2.4
-fault
-logic fault      bist_bench on the patched copy                     1                           under 0.1               0.0
-layout fault     wordline_trim of the core on the redrawn GDS       3 corners                   0.6                     1.9
-===============  =================================================  ==========================  ======================  =========
+=========================  ====  =========  =========
+Bench                      Runs  Now (min)  Before
+=========================  ====  =========  =========
+march_full                 1     10.7       9.7      
+march_inverse              1     10.8       9.7      
+march_rows                 10    56.6       45.8     
+trim                       15    26.4       18.7     
+snm                        150   26.0       18.4     
+write_margin               150   0.9        0.8      
+power                      1     4.7        4.1      
+standby                    1     2.0        1.8      
+sense_offset               90    35.7       27.6     
+model                      5     19.6       18.9     
+bist                       1     0.0        0.0      
+bist_flow                  1     1.4        1.3      
+core_trim                  3     0.0        1.9      
+bist_inverse_compare       1     0.0        0.0      
+bitcell_pullup_wide        150   0.9        0.9      
+control_clock_gate_open    1     2.9        2.4      
+Sum                              198.6      162.0    
+=========================  ====  =========  =========
 
-The runs add up to about 164 minutes, counting the flow's two threads. CI
-took 25 minutes of wall time on 8 cores, inside the 30-minute aim, of
-which the spec check of the macro took 19.8 minutes and its faults 2.4
-minutes. On 2 cores the same runs are estimated at about 84 minutes (164 /
-2, with about 2 minutes of Python set-up, tests, layout, DRC, LVS and
-extraction), inside the 100 minutes that leave 20 below the 120-minute
-limit. This is an estimate from the 8-core sign-off and was not measured.
-A clean-clone CI run of the earlier commit 6e25e8b held to 2 cores took 72
-minutes against an estimate of 74 minutes made in the same way.
+The table comes from the clean-clone CI run of commit 16451f2, whose
+circuits are those of commit e339ea9. Its model bench stopped at ss_cold
+(Husla design failures, section 51), and core_trim with its fault did not
+run before that run was ended, so their figures are left out and the
+layout fault's 1.9 minutes stand in the before column only. The runs add
+up to about 200 CPU minutes against 162 before, over the 8 minutes that
+this work was allowed. march_rows gained a cycle and 256 saved cells, and
+trim, snm and sense_offset run the redrawn clamp and replica. The
+write_margin and bist_flow benches, whose circuits did not change, also ran
+8 to 12 % longer than in the earlier record, so part of the growth is the
+machine. On 8 cores the macro's sign-off took about 30 minutes of that
+run's wall time and the core's about 5, so CI is estimated at about 36
+minutes, over the 30-minute aim. On 2 cores it is estimated at about 105
+minutes (200 / 2, with about 5 minutes of tests, layout, DRC, LVS and
+extraction), inside the 120-minute limit but over the 100 minutes asked.
+Neither time was measured on a finished run.
 
 12 Recorded runs
 ----------------
@@ -648,9 +675,14 @@ sigma of 0.043 uA, which gives 8.05 uA at mean plus 3 sigma.
 ``make crossings`` runs the shortest bench of each block (snm, write_margin,
 sense_offset, trim and march_rows, two mismatch samples each) at the
 crossings of the ranges, and a trim sweep at tt over supply and temperature
-(section 4). Husla corner crossings keeps its table with the commands. Each
-case read all bits, and the rows that miss at the crossings are those open
-at ss_cold.
+(section 4). Husla corner crossings keeps its table with the commands, run
+on the circuits of commit 16451f2. Each case read all bits, and the replica
+gap misses at ff and 1.08 V and at ss with best-case passives for the
+reason it misses at ff_hot.
+
+``make power-breakdown`` runs the power workload at tt with each block type
+on a supply source of its own and prints each block's current over the
+read and the write cycles (section 5).
 
 13 Open items
 -------------
@@ -662,16 +694,16 @@ review and the failures met on the way in Husla design failures.
 ==================  =================================================================================
 Item                State
 ==================  =================================================================================
-supply_current      140.3 uA at tt against 130 uA (section 5), after three recorded design changes
-sense_offset        9.27 mV sigma at tt against 8 mV. A larger input pair meets it only for 10 uA
-                    more supply current.
-replica_tracking    22.2 mV at ss_cold against 15 mV, on the first read after a long standby
-wordline_overshoot  128.2 mV at ss_cold on the first read after a long standby against 100 mV
+replica_tracking    19.3 mV at ff_hot against 15 mV, 13.9 mV or less at the other corners
+sense_offset        9.24 mV sigma at tt against 8 mV, 7.92 mV at ss_cold and 7.96 mV at sf_cold
 ==================  =================================================================================
 
-The replica gap and the overshoot at ss_cold both come from the first read
-after a long standby, where VCL has drifted toward VDD with the bleed off
-(Husla design failures, sections 36 and 37). The bleed is off in standby by
-the specification, and RDE cannot rise earlier than the falling edge that
-samples CS, so a fix needs a faster pull-down of the clamp nodes at RDE,
-which is not made yet.
+The replica gap at ff_hot comes from the VREP pin, which a long standby
+leaves discharged and which then draws about 1.8 uA from the dummy
+wordline in the first reads against the 8 uA bleed (Husla design failures,
+section 48). A larger isolation resistor would cut that draw but stretch
+the settling that production trim waits for, and it is not drawn yet. The
+sense amplifier needs a second stage that decides while its integrator
+still has gain (sections 41 and 42 of the same). The supply current is met
+with 0.5 % in hand, not the 10 % that a figure of the schematic periphery
+should keep.

@@ -682,7 +682,7 @@ Block                          Read    Write   Read    Write
 =============================  ======  ======  ======  ======
 Control (uA)                   42.17   55.84   40.77   53.13
 Decoder (uA)                   4.61    6.99    4.62    6.99
-Core: array, drivers, clamps   38.86   21.72   24.82   12.75
+Core (uA)                      38.86   21.72   24.82   12.75
 Precharge (uA)                 25.57   30.86   25.59   31.60
 Write drivers (uA)             0.00    1.71    0.00    1.64
 Sense amplifiers (uA)          56.50   0.51    57.59   0.36
@@ -695,8 +695,9 @@ The core saved 11.5 uA on average, from the halved bleeds and clamp gates
 which now carry only their wire to the core's edge, and from the WRE delay
 held still in reads (section 47). The sense amplifiers gained 0.5 uA with
 the Q buffer. The power bench's figure over the same window went from
-142.7 uA to 129.9 uA, so the row is met with 0.1 % in hand against the
-10 % asked, and the bitlines (the precharge's 28.6 uA), the sense
+142.7 uA to 129.9 uA, and to 129.4 uA with the narrower reset devices in
+the sign-off of commit e339ea9, so the row is met with 0.5 % in hand
+against the 10 % asked, and the bitlines (the precharge's 28.6 uA), the sense
 amplifiers and the control strobes are what remains.
 
 50 Timestep too small at a TRIM pin in the held read
