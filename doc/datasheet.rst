@@ -607,50 +607,47 @@ corner, and ``make signoff`` both configurations as CI runs them.
 ``make plots`` draws the figures of sections 4, 7 and 10.
 
 The table below gives the CPU time of each bench in the sign-off that CI
-made on a clean clone of commit 16451f2, beside that of commit 658d578
+made on a clean clone of commit e339ea9, beside that of commit 658d578
 before the wake-up boost, the halved clamps and the low-phase CS cases,
 read from the file times of the run folders. Each ngspice run used one
 thread, and 8 ran in parallel on 8 cores, so the time of a run is about
-its CPU time, except for the flow, which ran OpenROAD on 2 threads.
+its CPU time, except for the flow, which ran OpenROAD on 2 threads. A
+one-bench model run shared the machine for the first minutes of that CI
+run.
 
 =========================  ====  =========  =========
 Bench                      Runs  Now (min)  Before
 =========================  ====  =========  =========
-march_full                 1     10.7       9.7      
-march_inverse              1     10.8       9.7      
-march_rows                 10    56.6       45.8     
-trim                       15    26.4       18.7     
-snm                        150   26.0       18.4     
-write_margin               150   0.9        0.8      
-power                      1     4.7        4.1      
-standby                    1     2.0        1.8      
-sense_offset               90    35.7       27.6     
-model                      5     19.6       18.9     
+march_full                 1     11.9       9.7      
+march_inverse              1     12.1       9.7      
+march_rows                 10    61.5       45.8     
+trim                       15    26.9       18.7     
+snm                        150   26.6       18.4     
+write_margin               150   1.1        0.8      
+power                      1     4.9        4.1      
+standby                    1     2.1        1.8      
+sense_offset               90    38.7       27.6     
+model                      5     22.8       18.9     
 bist                       1     0.0        0.0      
 bist_flow                  1     1.4        1.3      
-core_trim                  3     0.0        1.9      
+core_trim                  3     2.7        1.9      
 bist_inverse_compare       1     0.0        0.0      
-bitcell_pullup_wide        150   0.9        0.9      
-control_clock_gate_open    1     2.9        2.4      
-Sum                              198.6      162.0    
+bitcell_pullup_wide        150   1.0        0.9      
+control_clock_gate_open    1     3.0        2.4      
+clamp_trim_wires_swapped   3     2.6        1.9      
+Sum                              219.1      163.9    
 =========================  ====  =========  =========
 
-The table comes from the clean-clone CI run of commit 16451f2, whose
-circuits are those of commit e339ea9. Its model bench stopped at ss_cold
-(Husla design failures, section 51), and core_trim with its fault did not
-run before that run was ended, so their figures are left out and the
-layout fault's 1.9 minutes stand in the before column only. The runs add
-up to about 200 CPU minutes against 162 before, over the 8 minutes that
-this work was allowed. march_rows gained a cycle and 256 saved cells, and
-trim, snm and sense_offset run the redrawn clamp and replica. The
-write_margin and bist_flow benches, whose circuits did not change, also ran
-8 to 12 % longer than in the earlier record, so part of the growth is the
-machine. On 8 cores the macro's sign-off took about 30 minutes of that
-run's wall time and the core's about 5, so CI is estimated at about 36
-minutes, over the 30-minute aim. On 2 cores it is estimated at about 105
-minutes (200 / 2, with about 5 minutes of tests, layout, DRC, LVS and
-extraction), inside the 120-minute limit but over the 100 minutes asked.
-Neither time was measured on a finished run.
+The runs add up to about 219 CPU minutes against 164 before, over the 8
+minutes that this work was allowed. march_rows gained a cycle and 256
+saved cells, and trim, snm and sense_offset run the redrawn clamp and
+replica. The write_margin and bist_flow benches, whose circuits did not
+change, also ran 8 to 30 % longer than in the earlier record, so part of
+the growth is the machine. CI took 34 minutes of wall time on 8 cores,
+over the 30-minute aim. On 2 cores it is estimated at about 115 minutes
+(219 / 2, with about 5 minutes of tests, layout, DRC, LVS and extraction),
+inside the 120-minute limit but over the 100 minutes asked. The 2-core
+time is an estimate and was not measured.
 
 12 Recorded runs
 ----------------

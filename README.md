@@ -125,10 +125,9 @@ The first read after a long standby at each corner gave the figures below
 | fs_hot | 12.3 to 13.3 mV | 21.8 to 22.7 mV |
 
 The drawn core covers 12195 um2. It has zero DRC errors in the kit's deck,
-and LVS matches 2002 devices and 60 ports. CI is estimated at about 36
-minutes on 8 cores and about 105 minutes on 2 cores from the summed run
-times of an unfinished clean-clone run, not measured (Husla datasheet,
-section 11). The four planted faults were caught
+and LVS matches 2002 devices and 60 ports. CI took 34 minutes on 8
+cores. On 2 cores it is estimated at about 115 minutes from the summed
+run times, not measured (Husla datasheet, section 11). The four planted faults were caught
 in the same run, as the table below shows.
 
 | Fault | Slip | Caught by | Figure |
