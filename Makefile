@@ -91,7 +91,7 @@ standby-mismatch: $(VENV)/ready netlists layout
 	$(RECORDS) standby --corner ff_hot --samples 10 -j 4 --out build/standby_mismatch
 	$(PYTHON) records/mismatch_summary.py build/standby_mismatch/spec/values.csv standby_mismatch
 
-# supply current of each block type on the power workload, at tt
+# supply current of each block type on both power workloads, at tt
 power-breakdown: $(VENV)/ready netlists layout
 	$(RECORDS) power_breakdown --corner tt --out build/power_breakdown
 

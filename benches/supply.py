@@ -4,6 +4,7 @@
 # ----------------------------------------------------------------------------
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,13 +13,22 @@ from husla import cells, macro
 from husla.macro import Cycle
 from husla.ngspice import Session, SimulationError, figure
 
-ACTIVE_WORDS    = 5
-# The first pair wakes the clamps from standby, a charge the datasheet
-# gives on its own, so the steady alternation is averaged from the second.
-STEADY_FROM     = 3
 STANDBY_CYCLES  = 6
 STANDBY_AVERAGE = 3
 STOPPED_AFTER   = 2
+
+
+@dataclass
+class Workload:
+    """Cycles of an alternating write and read run and its averaging window.
+
+    The mean is taken from the rising edge of cycle FIRST to that of cycle
+    END. The cycles after END are run so that the window's last low phase
+    samples a write, as it does in a steady alternation.
+    """
+    cycles: list
+    first: int
+    end: int
 
 
 def mean_current(time, current, start, stop):
@@ -28,26 +38,79 @@ def mean_current(time, current, start, stop):
     return -np.trapezoid(current[window], time[window]) / (time[window][-1] - time[window][0])
 
 
-def active_cycles():
-    """Write then read words 0 to 4 on the checkerboard.
+def checker_workload():
+    """Write then read words 0 to 4 on the checkerboard, and word 5 past the window.
 
     Neighbouring words hold opposite data, so D, Q and A0 toggle in every
     pair, and every write flips its cells from the inverse power-up state.
+    The first pair wakes the clamps from standby, a charge the datasheet
+    gives on its own, so the window starts at the second.
     """
     cycles = [Cycle("standby")]
-    for word in range(ACTIVE_WORDS):
+    for word in range(6):
         cycles += [Cycle("write", word, macro.checker(word)), Cycle("read", word)]
-    return cycles
+    return Workload(cycles, first=3, end=11)
+
+
+def toggle_workload():
+    """Word 15 written between reads of words 0 and 1.
+
+    The address moves by four bits from word 15 to word 0 and back and by
+    three to word 1, 3.5 bits an access on average. D alternates between
+    writes, so every write flips D_R and all 16 cells of word 15, and the
+    reads alternate between complementary words, so every read flips all
+    16 Q. Words 0 and 1 are written after two standby cycles, and the
+    window holds the four pairs after the first read.
+    """
+    cycles = [Cycle("standby"), Cycle("standby"),
+              Cycle("write", 0, macro.checker(0)), Cycle("write", 1, macro.checker(1))]
+    for pair in range(6):
+        data = 0xAAAA if pair % 2 == 0 else 0x5555
+        cycles += [Cycle("write", 15, data), Cycle("read", pair % 2)]
+    return Workload(cycles, first=6, end=14)
+
+
+WORKLOADS = {"checker": checker_workload, "toggle": toggle_workload}
+
+
+def expected_words(cycles):
+    """Word expected at each read, by cycle index, from the power-up state."""
+    memory = macro.power_up()
+    expected = {}
+    for index, cycle in enumerate(cycles):
+        if cycle.op == "write":
+            memory[cycle.address] = cycle.data
+        elif cycle.op == "read":
+            expected[index] = memory[cycle.address]
+    return expected
+
+
+def worst_workload(means):
+    """The workload with the larger mean current, and that mean."""
+    if not means:
+        raise SimulationError("no workload was run")
+    name = max(means, key=means.get)
+    return name, means[name]
 
 
 def active(session):
-    cycles = active_cycles()
     code, _ = macro.trim(session)
-    time, vectors = macro.run(session, "power", cycles, code)
-    start, stop = macro.rise(STEADY_FROM), macro.rise(len(cycles) - 1) + macro.CYCLE - 0.5e-9
+    means = {}
+    for name, make in WORKLOADS.items():
+        workload = make()
+        time, vectors = macro.run(session, f"power_{name}", workload.cycles, code)
+        errors, _ = macro.score_reads(time, vectors, workload.cycles, expected_words(workload.cycles),
+                                      session.vdd)
+        if errors:
+            raise SimulationError(f"{errors} bits read wrong in the {name} workload")
+        start, stop = macro.rise(workload.first), macro.rise(workload.end)
+        means[name] = mean_current(time, vectors["i(vdd)"], start, stop)
+        figure(f"supply_{name}_ua", means[name] * 1e6)
+        if name == "checker":
+            figure("wake_pair_ua", mean_current(time, vectors["i(vdd)"], macro.rise(1), start) * 1e6)
+    _, worst = worst_workload(means)
     figure("code", code)
-    figure("supply_ua", mean_current(time, vectors["i(vdd)"], start, stop) * 1e6)
-    figure("wake_pair_ua", mean_current(time, vectors["i(vdd)"], macro.rise(1), start) * 1e6)
+    figure("supply_ua", worst * 1e6)
 
 
 # ---------------------------------------------------------------- breakdown
@@ -84,15 +147,16 @@ def split_supplies(macro_text):
     return "\n".join([" ".join(header)] + body) + "\n", blocks
 
 
-def phase_means(time, current, cycles, first=0):
-    """Mean current over the read cycles and over the write cycles from FIRST on.
+def phase_means(time, current, workload):
+    """Mean current over the read cycles and over the write cycles of the window.
 
     A cycle runs from its rising clock edge to the next one.
     """
     means = {}
     for op in ("read", "write"):
         spans = [(macro.rise(index), macro.rise(index) + macro.CYCLE)
-                 for index, cycle in enumerate(cycles) if cycle.op == op and index >= first]
+                 for index, cycle in enumerate(workload.cycles)
+                 if cycle.op == op and workload.first <= index < workload.end]
         if not spans:
             raise SimulationError(f"no {op} cycle to average over")
         charge = sum(mean_current(time, current, start, stop) * (stop - start) for start, stop in spans)
@@ -100,13 +164,11 @@ def phase_means(time, current, cycles, first=0):
     return means
 
 
-def breakdown(session):
-    """The power workload with one supply source for each block type."""
-    cycles = active_cycles()
-    code, _ = macro.trim(session)
+def breakdown_run(session, name, workload, code):
+    """One workload with one supply source for each block type."""
     vdd = session.vdd
-    stop = macro.rise(len(cycles) - 1) + macro.CYCLE - 0.5e-9
-    text, saved = macro.deck(cycles, vdd, stop, code=code, flat=macro.flat_core(session))
+    stop = macro.rise(len(workload.cycles) - 1) + macro.CYCLE - 0.5e-9
+    text, saved = macro.deck(workload.cycles, vdd, stop, code=code, flat=macro.flat_core(session))
     split_text, blocks = split_supplies(Path(macro.INCLUDES[0]).read_text())
     split_path = session.folder / f"{SPLIT_MACRO}.spice"
     split_path.write_text(split_text)
@@ -121,19 +183,25 @@ def breakdown(session):
     text = text.replace("save v(clk) i(vdd)", "save v(clk) i(vdd) " + " ".join(probes), 1)
     text = text.replace("wrdata macro_wave.txt " + " ".join(saved),
                         "wrdata macro_wave.txt " + " ".join(saved + probes), 1)
-    results = session.run("power_breakdown", text, include=[split_path])
+    results = session.run(f"breakdown_{name}", text, include=[split_path])
     if results.get("done") != 1:
-        raise SimulationError("power_breakdown did not finish")
+        raise SimulationError(f"breakdown_{name} did not finish")
     time, vectors = macro.waves(session, saved + probes)
-    figure("code", code)
     total = {"read": 0.0, "write": 0.0}
     for block in blocks:
-        for op, value in phase_means(time, vectors[f"i(vdd_{block})"], cycles, STEADY_FROM).items():
-            figure(f"{block}_{op}_ua", value * 1e6)
+        for op, value in phase_means(time, vectors[f"i(vdd_{block})"], workload).items():
+            figure(f"{name}_{block}_{op}_ua", value * 1e6)
             total[op] += value
     for op in ("read", "write"):
-        figure(f"total_{op}_ua", total[op] * 1e6)
-        figure(f"{op}_energy_pj", total[op] * vdd * macro.CYCLE * 1e12)
+        figure(f"{name}_total_{op}_ua", total[op] * 1e6)
+        figure(f"{name}_{op}_energy_pj", total[op] * vdd * macro.CYCLE * 1e12)
+
+
+def breakdown(session):
+    code, _ = macro.trim(session)
+    figure("code", code)
+    for name, make in WORKLOADS.items():
+        breakdown_run(session, name, make(), code)
 
 
 def stop_clock(text, vdd, cycles):

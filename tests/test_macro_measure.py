@@ -574,17 +574,19 @@ def test_phase_means_keep_reads_and_writes_apart():
     for index, cycle in enumerate(cycles):
         if cycle.op == "read":
             current[(time >= macro.rise(index)) & (time < macro.rise(index) + macro.CYCLE)] = -30e-6
-    means = supply.phase_means(time, current, cycles)
+    means = supply.phase_means(time, current, supply.Workload(cycles, 0, len(cycles)))
     assert means["read"] == pytest.approx(30e-6, rel=0.02)
     assert means["write"] == pytest.approx(10e-6, rel=0.02)
 
 
-def test_phase_means_leave_out_the_cycles_before_first():
-    cycles = [Cycle("standby"), Cycle("write", 0, 0), Cycle("read", 0), Cycle("write", 1, 0), Cycle("read", 1)]
+def test_phase_means_leave_out_the_cycles_outside_the_window():
+    cycles = [Cycle("standby"), Cycle("write", 0, 0), Cycle("read", 0), Cycle("write", 1, 0), Cycle("read", 1),
+              Cycle("write", 2, 0), Cycle("read", 2)]
     time = np.arange(0, macro.rise(len(cycles)), STEP)
     current = np.full_like(time, -10e-6)
     current[time < macro.rise(3)] = -90e-6
-    means = supply.phase_means(time, current, cycles, first=3)
+    current[time >= macro.rise(5)] = -70e-6
+    means = supply.phase_means(time, current, supply.Workload(cycles, 3, 5))
     assert means["read"] == pytest.approx(10e-6, rel=0.02)
     assert means["write"] == pytest.approx(10e-6, rel=0.02)
 
@@ -593,7 +595,7 @@ def test_phase_means_without_a_read_fail():
     cycles = [Cycle("standby"), Cycle("write", 0, 0)]
     time = np.arange(0, macro.rise(len(cycles)), STEP)
     with pytest.raises(SimulationError):
-        supply.phase_means(time, np.zeros_like(time), cycles)
+        supply.phase_means(time, np.zeros_like(time), supply.Workload(cycles, 0, len(cycles)))
 
 
 # ---------------------------------------------------------------- shunted rerun

@@ -13,27 +13,86 @@ from husla.ngspice import SimulationError
 VDD = 1.2
 
 
-# ---------------------------------------------------------------- workload
-def test_workload_is_write_then_read_of_words_0_to_4():
-    cycles = supply.active_cycles()
-    assert cycles[0].op == "standby"
-    pairs = list(zip(cycles[1::2], cycles[2::2]))
-    assert [(write.op, read.op) for write, read in pairs] == [("write", "read")] * 5
-    assert [write.address for write, _ in pairs] == [0, 1, 2, 3, 4]
+# ---------------------------------------------------------------- workloads
+def window_pairs(workload):
+    cycles = workload.cycles[workload.first:workload.end]
+    return list(zip(cycles[0::2], cycles[1::2]))
+
+
+@pytest.mark.parametrize("make", supply.WORKLOADS.values())
+def test_window_holds_whole_write_read_pairs_with_a_write_after(make):
+    workload = make()
+    pairs = window_pairs(workload)
+    assert len(pairs) >= 3
+    assert [(write.op, read.op) for write, read in pairs] == [("write", "read")] * len(pairs)
+    assert workload.cycles[workload.end].op == "write"
+    assert workload.cycles[workload.end + 1].op == "read"
+    assert any(cycle.op == "read" for cycle in workload.cycles[:workload.first])
+
+
+@pytest.mark.parametrize("make", supply.WORKLOADS.values())
+def test_data_and_output_toggle_every_pair(make):
+    workload = make()
+    expected = supply.expected_words(workload.cycles)
+    reads = [expected[index] for index in range(workload.first - 1, workload.end + 2) if index in expected]
+    writes = [cycle.data for cycle in workload.cycles[workload.first - 2:workload.end + 1]
+              if cycle.op == "write"]
+    assert len(reads) == len(writes) == (workload.end - workload.first) // 2 + 2
+    assert all(first ^ second == 0xFFFF for first, second in zip(reads, reads[1:]))
+    assert all(first ^ second == 0xFFFF for first, second in zip(writes, writes[1:]))
+
+
+@pytest.mark.parametrize("make", supply.WORKLOADS.values())
+def test_every_window_write_flips_its_cells(make):
+    workload = make()
+    memory = macro.power_up()
+    for index, cycle in enumerate(workload.cycles):
+        if cycle.op != "write":
+            continue
+        if workload.first <= index < workload.end:
+            assert memory[cycle.address] ^ cycle.data == 0xFFFF
+        memory[cycle.address] = cycle.data
+
+
+def test_checker_workload_is_words_0_to_4_with_word_5_after():
+    workload = supply.checker_workload()
+    pairs = list(zip(workload.cycles[1::2], workload.cycles[2::2]))
+    assert [write.address for write, _ in pairs] == [0, 1, 2, 3, 4, 5]
     assert all(write.address == read.address for write, read in pairs)
+    assert workload.cycles[workload.first - 2].address == 0
+    assert workload.end == len(workload.cycles) - 2
 
 
-def test_data_address_and_output_toggle_every_pair():
-    pairs = list(zip(supply.active_cycles()[1::2], supply.active_cycles()[2::2]))
-    for (first, _), (second, _) in zip(pairs, pairs[1:]):
-        assert first.data ^ second.data == 0xFFFF
-        assert (first.address ^ second.address) & 1 == 1
+def test_toggle_workload_moves_three_or_four_address_bits_every_access():
+    workload = supply.toggle_workload()
+    accesses = [cycle.address for cycle in workload.cycles[workload.first - 1:workload.end]]
+    changed = [bin(first ^ second).count("1") for first, second in zip(accesses, accesses[1:])]
+    assert all(bits in (3, 4) for bits in changed)
+    assert sum(changed) / len(changed) == 3.5
 
 
-def test_every_write_flips_its_cells():
-    start = macro.power_up()
-    for cycle in supply.active_cycles()[1::2]:
-        assert start[cycle.address] ^ cycle.data == 0xFFFF
+def test_expected_words_follow_the_writes():
+    cycles = [macro.Cycle("write", 3, 0x1234), macro.Cycle("read", 3), macro.Cycle("read", 4)]
+    assert supply.expected_words(cycles) == {1: 0x1234, 2: macro.checker(4, inverse=True)}
+
+
+# ---------------------------------------------------------------- worst workload
+@pytest.mark.parametrize("means, worst", [({"checker": 130.2e-6, "toggle": 135.0e-6}, "toggle"),
+                                          ({"checker": 135.0e-6, "toggle": 130.2e-6}, "checker")])
+def test_the_larger_mean_is_taken_in_either_order(means, worst):
+    assert supply.worst_workload(means) == (worst, means[worst])
+    assert supply.worst_workload(dict(reversed(list(means.items())))) == (worst, means[worst])
+
+
+def test_no_workload_fails():
+    with pytest.raises(SimulationError):
+        supply.worst_workload({})
+
+
+def test_mean_current_of_a_known_square_wave():
+    time = np.arange(0, 40e-9, 0.01e-9)
+    current = np.where((time % 20e-9) < 5e-9, -400e-6, -40e-6)
+    assert supply.mean_current(time, current, 0, 20e-9) == pytest.approx(130e-6, rel=2e-3)
 
 
 # ---------------------------------------------------------------- stopped clock
@@ -100,10 +159,3 @@ def test_clock_check_without_samples_fails():
     time = np.arange(0, 50e-9, 0.1e-9)
     with pytest.raises(SimulationError):
         supply.check_clock(time, square_clock(time), 60e-9, VDD, True)
-
-
-def test_steady_window_starts_after_the_wake_up_pair():
-    cycles = supply.active_cycles()
-    assert cycles[supply.STEADY_FROM - 2].op == "write" and cycles[supply.STEADY_FROM - 1].op == "read"
-    assert cycles[supply.STEADY_FROM].op == "write"
-    assert all(cycle.op != "standby" for cycle in cycles[supply.STEADY_FROM:])
