@@ -30,11 +30,47 @@ XBRDE   RDE          read_mode    cs_f         VDD VSS sg13g2_and2_2
 XGCLK   gclk         CLK          cs_f         VDD VSS sg13g2_and2_2
 XGWCLK  wclk         CLK          write_mode   VDD VSS sg13g2_and2_1
 
-* address registers
-XRA0    A_R0         a0_q_n       gclk         A0           VDD VDD VSS sg13g2_dfrbp_1
-XRA1    A_R1         a1_q_n       gclk         A1           VDD VDD VSS sg13g2_dfrbp_1
-XRA2    A_R2         a2_q_n       gclk         A2           VDD VDD VSS sg13g2_dfrbp_1
-XRA3    A_R3         a3_q_n       gclk         A3           VDD VDD VSS sg13g2_dfrbp_1
+* address latches
+* Open in the low phase of an access cycle and closed from the rising edge,
+* so A_R settles while the wordlines are off and only changed bits draw
+* current. Clock buffers inside flip-flops switched in every cycle. The
+* latches hold through standby, because CS_F keeps them closed.
+XGAL    addr_open    CLK          cs_f_n       VDD VSS sg13g2_nor2_1
+XIAL    addr_open_n  addr_open    VDD VSS sg13g2_inv_1
+XMTA0   ax0          addr_open    A0           VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMPA0   ax0          addr_open_n  A0           VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLA0   ax0_n        ax0          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLB0   ax0_n        ax0          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+* keeper, weaker than the pass gate
+XMKA0   ax0          ax0_n        VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKB0   ax0          ax0_n        VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+* drives the decoder's complement inverter and two predecode gates
+XMOA0   A_R0         ax0_n        VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOB0   A_R0         ax0_n        VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMTA1   ax1          addr_open    A1           VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMPA1   ax1          addr_open_n  A1           VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLA1   ax1_n        ax1          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLB1   ax1_n        ax1          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKA1   ax1          ax1_n        VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKB1   ax1          ax1_n        VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMOA1   A_R1         ax1_n        VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOB1   A_R1         ax1_n        VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMTA2   ax2          addr_open    A2           VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMPA2   ax2          addr_open_n  A2           VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLA2   ax2_n        ax2          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLB2   ax2_n        ax2          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKA2   ax2          ax2_n        VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKB2   ax2          ax2_n        VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMOA2   A_R2         ax2_n        VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOB2   A_R2         ax2_n        VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMTA3   ax3          addr_open    A3           VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
+XMPA3   ax3          addr_open_n  A3           VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMLA3   ax3_n        ax3          VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMLB3   ax3_n        ax3          VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
+XMKA3   ax3          ax3_n        VSS          VSS  sg13_lv_nmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMKB3   ax3          ax3_n        VDD          VDD  sg13_lv_pmos w=0.15u l=1.00u as=0.051p ad=0.051p ps=0.98u pd=0.98u
+XMOA3   A_R3         ax3_n        VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMOB3   A_R3         ax3_n        VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 
 * write pulse
 * The data latches are open for a pulse after CLK rises in a write, so D must
@@ -197,7 +233,7 @@ XGRD    read_phase   CLK          read_mode    cs_f         VDD VSS sg13g2_and3_
 XBRD    RD           read_phase   VDD VSS sg13g2_buf_4
 XBWR    WR           wclk         VDD VSS sg13g2_buf_4
 
-* WLEN rise delay, covers the address clock to Q
+* WLEN rise delay
 XMNW1   gclk_d1      gclk         VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XMPW1   gclk_d1      gclk         VDD          VDD  sg13_lv_pmos w=0.60u l=0.13u as=0.204p ad=0.204p ps=1.88u pd=1.88u
 XMNW2   gclk_late    gclk_d1      VSS          VSS  sg13_lv_nmos w=0.30u l=0.13u as=0.102p ad=0.102p ps=1.28u pd=1.28u

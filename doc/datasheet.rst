@@ -29,9 +29,9 @@ Clamp             husla_clamp                           trimmed PMOS clamp, 8 uA
                                                         VCL
 Replica           husla_replica                         clamp copy, one driver, 15 dummy read pull-ups, dummy        drawn
                                                         wordline of 18 gates, 0.5 Mohm to VREP, 1 pF on IREF
-Control           husla_control                         falling-edge mode registers, address registers, data         schematic
-                                                        latches, strobes, SAE delay and wake-up strobe
-Decoder           husla_decoder                         static 4 to 16 row decoder enabled by WLEN                   schematic
+Control           husla_control                         falling-edge mode registers, address and data latches,       schematic
+                                                        strobes, SAE delay and wake-up strobe
+Decoder           husla_decoder                         static 4 to 16 row decoder, A1 A0 predecode enabled by WLEN  schematic
 Columns           husla_precharge, husla_write_driver,  precharge, NMOS write driver and double-tail latch sense     schematic
                   husla_sense_amp                       amplifier with held and buffered output, one set a column
 ================  ====================================  ===========================================================  =========
@@ -76,8 +76,10 @@ CLK high is the access phase and CLK low the precharge phase. The falling
 CLK edge samples CS and WE into two mode registers half a cycle before the
 access edge. A read (CS high, WE low) raises RDE at that edge, and the clamp
 and bleed pull VCL down from its standby level before the wordline rises. A
-write (CS high, WE high) sets the write mode. The rising edge then registers
-A and starts the access.
+write (CS high, WE high) sets the write mode. The address latches are open
+in the low phase of an access cycle and close at the rising edge, which
+starts the access, so a new address settles in the decoder while the
+wordlines are off.
 
 In a read, RD and WLEN rise with CLK and the selected wordline rises to VCL.
 The SAE delay chain fires the sense amplifiers once the bitline split has
@@ -96,8 +98,9 @@ phase.
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
 CS sampled low at a falling edge puts the macro in standby. RDE falls, which
-turns the clamp off and switches the bleed off, and a clock gate on the
-registered CS stops all registers but the CS register. The precharge holds
+turns the clamp off and switches the bleed off, and the registered CS stops
+the access clock and keeps the address latches closed, so only the CS
+register is clocked. The precharge holds
 the bitlines at VDD. VCL and the replica's clamp node are then held only by
 leakage and drift up toward VDD. When RDE next rises, the control fires one
 wake-up strobe BST, which switches a boost sink of 26 to 38 uA, mirrored
@@ -122,7 +125,7 @@ VDD, VSS   supply         1.2 V nominal
 CLK        input          50 MHz clock, 50 % duty, high is the access phase
 CS         input          macro select, low for standby, sampled on the falling edge
 WE         input          high for a write, low for a read, sampled on the falling edge
-A[3:0]     input          word address, registered on the rising edge
+A[3:0]     input          word address, latched in the low phase and held from the rising edge
 D[15:0]    input          write data, held 2 ns after the rising edge of a write
 Q[15:0]    output         read data, held until the next read, buffered
 TRIM[2:0]  input          clamp width code, static
@@ -148,8 +151,9 @@ CLK runs at 50 MHz with a 50 % duty cycle, the only frequency that was
 simulated. CS and WE are sampled only on the falling edge before the access
 edge, so they must be valid half a cycle (10 ns) ahead of the rising edge
 and held through that falling edge. A CS edge after that falling edge,
-in the low phase, is ignored until the next falling edge. A is registered
-at the rising edge. D is
+in the low phase, is ignored until the next falling edge. A is taken by
+latches that are open in the low phase of an access cycle and close at the
+rising edge. D is
 taken by latches that close 0.8 to 1.3 ns after the rising edge of a write,
 so D must be held 2 ns after it. Q changes only in a read, and is held until
 the next one.

@@ -119,8 +119,7 @@ says otherwise.
        read-mode register, single-edge delay chains and 0.45 um precharge
        devices bring the extracted macro from 156.2 to 137.5 uA in the CI
        sign-off of commit 6315074. The row is still open (failure 25).
-     - power at tt on the toggling workload (supply_current), open on the
-       pending list
+     - power at tt (supply_current)
    * - R12
      - The input pair's kickback on the floating bitlines eats part of a
        small split, and the offset bench drove its bitlines through
@@ -200,10 +199,9 @@ says otherwise.
        (wordline_overshoot, replica_tracking), and its count of boosts
        outside a wake-up (boost_misfires)
    * - R20
-     - The supply current is 140.3 uA at tt against 130 uA. Every
-       alternating write-read workload tried drew within 2 % of the bench's,
-       so no workload closes it. The sense amplifiers take 72.8 uA in read
-       cycles, mostly the latch's crowbar and the integrator reset.
+     - The supply current is 140.3 uA at tt against 130 uA. The sense
+       amplifiers take 72.8 uA in read cycles, mostly the latch's crowbar
+       and the integrator reset.
      - serious
      - Both bleeds run at 8 uA (1:2 from the reference) with every clamp
        segment half as wide, so each code keeps its level. The strobes into
@@ -285,3 +283,10 @@ says otherwise.
      - A mixed-signal run of the BIST's RTL against the macro with its
        extracted core, and setup and hold characterised on the transistors.
      - `make bist-transistors`, not yet run
+   * - R28
+     - Word 15 written between reads of words 0 and 1 drew 134.6 uA at
+       tt.
+     - moderate
+     - Address latches open in the low phase, predecode A1 A0 gated by
+       WLEN.
+     - power at tt, larger workload mean (supply_current)

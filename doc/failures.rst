@@ -720,3 +720,53 @@ and 0.127 mV drawn: Q had fallen to 0 V but the latch outputs stood at
 0.8 VDD that a decision asked of them. So near the trip point the latch
 resolves late, as the output latch did in failure 40. The latch outputs
 are now asked, as Q is, only to be clear of mid-supply and on one side.
+
+52 Supply current with the address toggling
+-------------------------------------------
+
+The power bench wrote and read words 0 to 4 of the checkerboard, where
+the address moves by less than one bit an access. With word 15 written
+between reads of words 0 and 1, the address moves by four bits to word 0
+and three to word 1, while D, Q and all 16 cells of word 15 still flip in
+every pair. On that workload the macro drew 134.6 uA at tt against the
+specification's 130 uA, and 129.3 uA on the checkerboard over the same
+kind of window (power bench, extracted core, code 4, with one pair run
+after each window). Writes to words 15 and 10 between reads of words 0
+and 5 move the address by three bits an access and flip D in every second
+write only, and drew 132.5 uA in the same run. The power bench now runs
+the checkerboard and the word-15 workload and takes the larger mean.
+
+The block breakdown of both workloads (``make power-breakdown``, tt) put
+the difference in the address path. The decoder drew 9.08 uA over the
+read cycles and 7.98 uA over the write cycles against 4.61 and 6.99 uA on
+the checkerboard, and the control 43.72 and 57.11 uA against 40.44 and
+53.10 uA. Both predecode groups changed at every access, each changed
+bit toggled a flip-flop, and the clock buffers inside the four address
+flip-flops switched in every cycle whatever the address. The decoder's
+enable also drove sixteen row gates in every access.
+
+The address flip-flops are now latches like the data latches, open in the
+low phase of an access cycle and closed from the rising edge, and CS_F
+keeps them closed in standby. A_R settles while the wordlines are off.
+The A1 A0 predecode is gated by WLEN, so only the selected line of that
+group rises, and only in the access phase, and the rows are NAND2. The
+first version kept a two-stage enable buffer ahead of the predecode gates
+and drew 125.8 uA on the word-15 workload and 122.9 uA on the
+checkerboard. With the address settled in the low phase the buffer had no
+race left to cover, so WLEN now drives the four predecode gates itself.
+That draws 126.2 and 123.0 uA, because the selected wordline rises 0.2 ns
+earlier and the bitlines discharge a little longer. Over the read and
+write cycles the decoder now draws 3.76 and 5.23 uA and the control 38.38
+and 50.08 uA on the word-15 workload.
+
+With nominal devices at ss_cold the selected wordline reaches 0.3 V
+1.71 to 1.81 ns after CLK against 1.92 to 2.03 ns before, and the
+smallest split at SAE over the six reads of march_rows rose from 165 to
+179 mV (decks of the ss_cold sample 1 runs with the mismatch libraries
+taken out). Each mismatch sample draws a new value for every device after
+the control in the netlist, so the two ss_cold samples of march_rows now
+give a smallest split of 61.3 mV at bit 2 of word 0, against 86.4 mV on
+the old draw. At ff_hot the replica gap of the two samples is 13.2 and
+18.6 mV against 19.3 mV before, and the standby current at ff_hot fell
+from 8.02 to 7.76 uA with four flip-flops fewer (march_rows and standby,
+``signoff sim`` outside CI).

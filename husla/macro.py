@@ -225,6 +225,10 @@ def deck(cycles, vdd, stop, code=0, preload=None, probes=(), held=None, vrep_sta
     for register in ("xfcs", "xfread"):
         state += [(f"{control}.{register}.{node}", level)
                   for node, level in (("net4", 0.0), ("net6", vdd), ("net5", 0.0), ("net2", vdd))]
+    # The address latches are closed in standby and hold word 0, the
+    # address that the pins give in the first cycle.
+    for bit in range(4):
+        state += [(f"{control}.ax{bit}", 0.0), (f"{control}.ax{bit}_n", vdd)]
     # VCL and the replica's clamp node float in standby, held only by
     # leakage. At ss and -40 C no stepping method found them, with the gate
     # pass's well on the gate line not even through a hint, so both start
@@ -285,12 +289,12 @@ def held_read_deck(vdd, flat, codes, preload=None, probes=()):
     lines, state = _bench(vdd, flat, preload, sources)
 
     # The falling-edge registers hold CS and the read mode from the last
-    # falling edge, and the address registers hold word 0.
+    # falling edge, and the address latches hold word 0.
     control = "xmacro.xctrl"
     for register in ("xfcs", "xfread"):
         state += [(f"{control}.{register}.net5", vdd), (f"{control}.{register}.net2", 0.0)]
     for bit in range(4):
-        state += [(f"{control}.xra{bit}.net6", vdd), (f"{control}.xra{bit}.net4", 0.0)]
+        state += [(f"{control}.ax{bit}", 0.0), (f"{control}.ax{bit}_n", vdd)]
     lines.append(".ic " + _settings(state))
 
     saved = ["v(vrep)", "v(xmacro.rde)", "v(xmacro.wlen)"] + list(probes)
