@@ -21,15 +21,20 @@ SECONDS     = 120
 RUNS = [
     ("clean",         None,                                    "pass"),
     ("stuck_bit",     "tests/cases/macro_stuck_bit.patch",     "fail"),
+    ("stuck_word15",  "tests/cases/macro_stuck_word15.patch",  "fail"),
     ("address_fault", "tests/cases/macro_address_fault.patch", "fail"),
 ]
+
+# BIST clock to model pins (ns): a flip-flop's delay, and none as in the RTL
+DELAYS = [("1ns", 1.0), ("0ns", 0.0)]
 
 # Control block pins
 CONTROL      = "husla_control"
 CONTROL_PINS = ["CLK", "CS", "WE"] + [f"A{bit}" for bit in range(4)] + [f"D{bit}" for bit in range(16)]
 
 # Bench output lines
-RESULT      = re.compile(r"^BIST (RESULT done=1 pass=([01xz]) fail=([01xz])|TIMEOUT) cycles=(\d+) protocol=(\d+)\s*$")
+RESULT      = re.compile(r"^BIST (RESULT done=1 pass=([01xz]) fail=([01xz])|TIMEOUT) cycles=(\d+) protocol=(\d+)"
+                         r" unknown=(\d+)\s*$")
 RESET       = re.compile(r"^RESET unknown=(\d+) samples=(\d+) done=([01xz]) pass=([01xz])\s*$")
 MODEL_CHECK = re.compile(r"^MODEL checks=(\d+) misses=(\d+)\s*$")
 MODEL_ERROR = "husla_macro ERROR"
@@ -48,22 +53,20 @@ def _one(pattern, text, what):
 
 
 def parse_result(text):
-    """Done, pass, fail, cycles, protocol and model errors of one BIST run."""
+    """Done, pass, fail, cycles, protocol, unknown compares and model errors of one BIST run."""
     match = _one(RESULT, text, "BIST run")
     done = match[2] is not None
     return {"done": done, "pass": match[2] if done else "", "fail": match[3] if done else "",
-            "cycles": int(match[4]), "protocol": int(match[5]),
+            "cycles": int(match[4]), "protocol": int(match[5]), "unknown_compares": int(match[6]),
             "model_errors": sum(MODEL_ERROR in line for line in text.splitlines())}
 
 
-def run_fault(result, expected):
+def end_fault(result, expected):
     """Why a run's end differs from the expected verdict, or ''."""
     if not result["done"]:
         return f"no DONE within {result['cycles']} cycles"
     if result["protocol"]:
         return f"PASS or FAIL broke its rule in {result['protocol']} cycles"
-    if result["model_errors"]:
-        return f"the model reported {result['model_errors']} pin timing errors"
 
     verdict = {("1", "0"): "pass", ("0", "1"): "fail"}.get((result["pass"], result["fail"]))
     if verdict is None:
@@ -71,6 +74,23 @@ def run_fault(result, expected):
     if verdict != expected:
         return f"{verdict.upper()}, expected {expected.upper()}"
     return ""
+
+
+def run_failures(result, expected):
+    """Failures of one run and their reasons.
+
+    Each model error and each compare of an unknown Q counts once, and a
+    wrong end once more.
+    """
+    reasons = []
+    if result["model_errors"]:
+        reasons.append(f"the model reported {result['model_errors']} pin timing errors")
+    if result["unknown_compares"]:
+        reasons.append(f"the BIST compared {result['unknown_compares']} unknown Q words")
+    end = end_fault(result, expected)
+    if end:
+        reasons.append(end)
+    return result["model_errors"] + result["unknown_compares"] + bool(end), "; ".join(reasons)
 
 
 def parse_reset(text):
@@ -145,10 +165,12 @@ def _tool(command, folder, log):
     return done.stdout
 
 
-def simulate(folder, name, top, sources):
-    """Text printed by TOP, compiled from SOURCES with Icarus."""
+def simulate(folder, name, top, sources, parameters=()):
+    """Text printed by TOP, compiled from SOURCES with Icarus and its PARAMETERS set."""
     folder.mkdir(parents=True, exist_ok=True)
-    _tool(["iverilog", "-g2012", "-s", top, "-o", f"{name}.vvp", *map(str, sources)], folder, f"{name}.compile.log")
+    settings = [f"-P{top}.{key}={value}" for key, value in parameters]
+    _tool(["iverilog", "-g2012", "-s", top, *settings, "-o", f"{name}.vvp", *map(str, sources)], folder,
+          f"{name}.compile.log")
     return _tool(["vvp", "-n", f"{name}.vvp"], folder, f"{name}.log")
 
 
@@ -163,16 +185,20 @@ def patched_model(folder, patch):
 
 
 def failures(folder):
-    """Count of runs whose end differs from their verdict, each printed."""
+    """Failures summed over every run at every delay, each run printed."""
     count = 0
-    for name, patch, expected in RUNS:
-        run = folder / name
-        model = patched_model(run, patch) if patch else ROOT / MODEL
-        result = parse_result(simulate(run, name, "tb_husla_bist", [ROOT / BENCH, ROOT / BIST, model]))
+    for delay_name, delay in DELAYS:
+        for name, patch, expected in RUNS:
+            run = folder / f"{name}_{delay_name}"
+            model = patched_model(run, patch) if patch else ROOT / MODEL
+            text = simulate(run, name, "tb_husla_bist", [ROOT / BENCH, ROOT / BIST, model],
+                            parameters=[("TCO_NS", delay)])
+            result = parse_result(text)
 
-        fault = run_fault(result, expected)
-        print(f"# {name}: {fault or expected.upper() + ' as expected'}, {result['cycles']} cycles", flush=True)
-        count += bool(fault)
+            found, reasons = run_failures(result, expected)
+            verdict = reasons or f"{expected.upper()} as expected"
+            print(f"# {name} at {delay_name}: {verdict}, {result['cycles']} cycles, {found} failures", flush=True)
+            count += found
     return count
 
 

@@ -8,7 +8,7 @@ import pytest
 
 from flow.bist_flow import FlowError, figures, folders, route_violations, worst_slack
 from husla.bist import (BistError, check_bist_pins, check_model_pins, parse_model_check,
-                        parse_reset, parse_result, run_fault)
+                        parse_reset, parse_result, run_failures)
 
 ROOT     = Path(__file__).resolve().parents[1]
 CASES    = ROOT / "tests" / "cases"
@@ -24,20 +24,35 @@ def fixture(name):
 
 
 # ---------------------------------------------------------------- BIST runs
-@pytest.mark.parametrize("name, expected, fault", [
-    ("bist_run_pass.txt", "pass", ""),
-    ("bist_run_fail.txt", "fail", ""),
-    ("bist_run_pass.txt", "fail", "PASS, expected FAIL"),
-    ("bist_run_fail.txt", "pass", "FAIL, expected PASS"),
-    ("bist_run_timeout.txt", "pass", "no DONE within 200 cycles"),
-    ("bist_run_timeout.txt", "fail", "no DONE within 200 cycles"),
-    ("bist_run_model_error.txt", "pass", "the model reported 2 pin timing errors"),
-    ("bist_run_no_verdict.txt", "pass", "is no verdict"),
-    ("bist_run_protocol.txt", "pass", "broke its rule in 3 cycles"),
+@pytest.mark.parametrize("name, expected, count, reason", [
+    ("bist_run_pass.txt", "pass", 0, ""),
+    ("bist_run_fail.txt", "fail", 0, ""),
+    ("bist_run_pass.txt", "fail", 1, "PASS, expected FAIL"),
+    ("bist_run_fail.txt", "pass", 1, "FAIL, expected PASS"),
+    ("bist_run_timeout.txt", "pass", 1, "no DONE within 200 cycles"),
+    ("bist_run_timeout.txt", "fail", 1, "no DONE within 200 cycles"),
+    ("bist_run_model_error.txt", "pass", 2, "the model reported 2 pin timing errors"),
+    ("bist_run_no_verdict.txt", "pass", 1, "is no verdict"),
+    ("bist_run_protocol.txt", "pass", 1, "broke its rule in 3 cycles"),
+    ("bist_run_unknown.txt", "pass", 6, "the BIST compared 2 unknown Q words"),
+    ("bist_run_unknown.txt", "fail", 7, "PASS, expected FAIL"),
 ])
-def test_run_verdict(name, expected, fault):
-    found = run_fault(parse_result(case(name)), expected)
-    assert (fault in found and found) if fault else found == ""
+def test_run_failures(name, expected, count, reason):
+    found, reasons = run_failures(parse_result(case(name)), expected)
+    assert found == count
+    assert (reason in reasons) if reason else reasons == ""
+
+
+def test_each_unknown_compare_counts():
+    text = case("bist_run_pass.txt")
+    counts = [run_failures(parse_result(text.replace("unknown=0", f"unknown={unknown}")), "pass")[0]
+              for unknown in (1, 3)]
+    assert counts == [1, 3]
+
+
+def test_run_without_unknown_count_fails():
+    with pytest.raises(BistError, match="result lines"):
+        parse_result(case("bist_run_pass.txt").replace(" unknown=0", ""))
 
 
 @pytest.mark.parametrize("name", ["bist_run_garbled.txt", "bist_run_twice.txt"])

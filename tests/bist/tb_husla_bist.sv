@@ -3,9 +3,8 @@
 // ---------------------------------------------------------------------------
 `timescale 1ns/1ps
 
-module tb_husla_bist;
+module tb_husla_bist #(parameter real TCO_NS = 1.0);
     localparam real PERIOD = 20.0;      // 50 MHz
-    localparam real TCO_NS = 1.0;
     localparam int  LIMIT  = 200;       // cycles to DONE at most
     localparam int  AFTER  = 4;         // cycles watched after DONE
 
@@ -17,13 +16,13 @@ module tb_husla_bist;
     wire         cs_m, we_m;
     wire  [3:0]  a_m;
     wire  [15:0] d_m;
-    int          cycles, protocol, extra;
+    int          cycles, protocol, extra, unknown = 0;
 
     husla_bist bist (.clk(clk), .rst_n(rst_n), .cs(cs), .we(we), .a(a), .d(d), .q(q),
                      .done(done), .pass(pass), .fail(fail));
 
-    // The BIST outputs reach the model TCO_NS late. The zero-delay RTL would
-    // otherwise move CS, WE, A and D on the very clock edge.
+    // The BIST outputs reach the model TCO_NS late. At 0 they move on the
+    // very clock edge, as the zero-delay RTL does in a user's simulation.
     assign #(TCO_NS) cs_m = cs;
     assign #(TCO_NS) we_m = we;
     assign #(TCO_NS) a_m  = a;
@@ -32,6 +31,12 @@ module tb_husla_bist;
     husla_macro macro (.CLK(clk), .CS(cs_m), .WE(we_m), .A(a_m), .D(d_m), .Q(q), .TRIM(3'd4));
 
     always #(PERIOD / 2) clk = ~clk;
+
+    // Compares of an unknown Q. The BIST takes an unknown word as a match,
+    // so the bench counts each one itself.
+    always @(posedge clk)
+        if (bist.check === 1'b1 && $isunknown(q))
+            unknown++;
 
     // PASS and FAIL protocol
     task automatic check_flags(input logic done_seen);
@@ -60,9 +65,10 @@ module tb_husla_bist;
                 @(posedge clk);
                 #(PERIOD / 4) check_flags(1'b1);
             end
-            $display("BIST RESULT done=1 pass=%b fail=%b cycles=%0d protocol=%0d", pass, fail, cycles, protocol);
+            $display("BIST RESULT done=1 pass=%b fail=%b cycles=%0d protocol=%0d unknown=%0d",
+                     pass, fail, cycles, protocol, unknown);
         end else begin
-            $display("BIST TIMEOUT cycles=%0d protocol=%0d", cycles, protocol);
+            $display("BIST TIMEOUT cycles=%0d protocol=%0d unknown=%0d", cycles, protocol, unknown);
         end
         $finish;
     end
