@@ -515,17 +515,31 @@ edge and held half a cycle after it. Q is compared at the rising edge after
 the read. The test takes 71 cycles after reset.
 
 The behavioural model ``rtl/husla_macro.v`` has the pins and timing of
-section 3 and is a view for users too. It checks the setup and hold of CS,
-WE, A and D and turns a violated word or Q unknown. Its memory starts
-unknown, and Q is unknown from 2 ns to 8 ns after a read edge. The windows
-it checks (1 ns of setup for CS, WE, A and D, 0.3 ns of hold for CS and WE,
-1 ns for A, 2 ns for D) are budgets of the model, not characterised from
-the transistors.
+section 3 and is a view for users too. Its memory starts unknown, and Q is
+unknown from 2 ns to 8 ns after a read edge. It checks the windows in the
+table below and turns a violated word or Q unknown. CS and WE are timed to
+the falling edge that samples them, so a change of either after that
+edge's hold window, in the low phase or on the access edge, is ignored
+until the next falling edge. The D hold is the figure of section 3, and
+the other windows are budgets of the model, not characterised from the
+transistors.
 
-The bench ``bist`` runs the BIST against the model in Icarus three times:
-on the clean model (PASS expected), with bit 5 of word 9 stuck at 0 and
-with address bit A0 stuck at 1 (FAIL expected), each fault a patch applied
-to a copy of the model. It also runs the model's own timing test and a
+======  =====  ======  =====================================
+Pins    Setup  Hold    Edge
+======  =====  ======  =====================================
+CS, WE  1 ns   0.3 ns  falling edge that samples them
+A       1 ns   1 ns    rising edge that starts the access
+D       1 ns   2 ns    rising edge that starts a write
+======  =====  ======  =====================================
+
+The bench ``bist`` runs the BIST against the model in Icarus on the clean
+model (PASS expected) and with bit 5 of word 9 stuck at 0, bit 5 of word
+15 stuck at 0 or address bit A0 stuck at 1 (FAIL expected), each fault a
+patch applied to a copy of the model. Each case runs twice, with the
+BIST's CS, WE, A and D reaching the model 1 ns after the clock edge and
+with no delay, as the RTL runs in a user's simulation. Every model error
+and every compare of an unknown Q counts as a failure, and a wrong verdict
+counts once more. The bench also runs the model's own timing test and a
 reset test that samples every BIST output in every cycle after reset. The
 bench ``bist_flow`` runs the kit's stock OpenROAD flow on the BIST at
 50 MHz with the slow and fast Liberty corners and a 5 % derate
@@ -537,8 +551,7 @@ the routed block. The table below gives their figures.
 =====================================  ======================================
 Figure                                 Value
 =====================================  ======================================
-Runs whose verdict differed            0 of 3 (clean PASS, stuck bit FAIL,
-                                       address fault FAIL)
+Failures over the 8 BIST runs          0 (4 cases, 1 ns and no delay)
 Cycles from reset to DONE              71
 Unknown outputs after reset            0
 Route violations                       0

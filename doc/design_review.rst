@@ -290,3 +290,9 @@ says otherwise.
      - Address latches open in the low phase, predecode A1 A0 gated by
        WLEN.
      - power at tt, larger workload mean (supply_current)
+   * - R29
+     - With no BIST output delay the model flagged CS hold and the BIST
+       passed two unknown words.
+     - moderate
+     - Model's CS and WE windows refer to the sampling falling edge.
+     - bist with no delay, unknown compares counted

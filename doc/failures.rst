@@ -770,3 +770,29 @@ the old draw. At ff_hot the replica gap of the two samples is 13.2 and
 18.6 mV against 19.3 mV before, and the standby current at ff_hot fell
 from 8.02 to 7.76 uA with four flip-flops fewer (march_rows and standby,
 ``signoff sim`` outside CI).
+
+53 BIST passing unknown words on the zero-delay model
+-----------------------------------------------------
+
+Run as the RTL is written, with the BIST's CS, WE, A and D reaching the
+behavioural model on the clock edge itself, the model reported "CS or WE
+hold after the access edge" at the four pass boundaries, where WE or CS
+changes. It turned word 15 unknown in both write passes and Q unknown in
+the last read of both read passes, and the BIST took the two unknown
+compares as matches and raised PASS after 71 cycles. A stuck bit planted
+in word 15 of a copy of the model still passed. The bist bench delayed
+every BIST output by 1 ns, beyond the model's 0.3 ns window, and read only
+the BIST's flags, so it could show neither.
+
+The model checked the hold of CS and WE after the rising edge, while the
+macro samples both only at the falling edge half a cycle before it and
+ignores a change in the low phase (section 3 of the datasheet). It also
+reported a change between that falling edge and the access as an error.
+Its CS and WE windows now refer to the falling edge that samples them, 1
+ns of setup and 0.3 ns of hold, and a later change is ignored until the
+next falling edge. The bist bench runs every case with no delay beside the
+1 ns run, counts each model error and each compare of an unknown Q as a
+failure, and has a stuck bit in word 15 among its cases. Before the mend
+the zero-delay runs gave 27 failures (four model errors and two or four
+unknown compares in each, and the word-15 fault passing), and after it 0,
+with all eight verdicts as expected (``signoff sim`` of the bist bench).

@@ -13,7 +13,8 @@ module husla_macro (CLK, CS, WE, A, D, Q, TRIM);
     input  [2:0]  TRIM;                 // unused, matches the macro pins
 
     // T_D_HOLD and T_ACCESS are the figures of the Husla datasheet, section 3
-    // (Timing). The other values are the project's budgets.
+    // (Timing). The other values are the project's budgets. CS and WE are
+    // timed to the falling edge that samples them, A and D to the access edge.
     parameter real T_MODE_SETUP = 1.0;
     parameter real T_MODE_HOLD  = 0.3;
     parameter real T_A_SETUP    = 1.0;
@@ -27,12 +28,11 @@ module husla_macro (CLK, CS, WE, A, D, Q, TRIM);
     reg  [15:0] q_r;
     reg         cs_f, we_f;             // mode registers, no reset
     reg         clk_last;
-    reg         sampled;                // CS and WE sampled
     reg         pending;                // access in its hold windows
     reg         acc_we, bad_mode, bad_a, bad_d;
     reg  [3:0]  acc_a;
     reg  [15:0] acc_d;
-    realtime    t_mode, t_a, t_d, t_rise;
+    realtime    t_mode, t_a, t_d, t_fall, t_rise;
     integer     errors, i;
     event       access;
 
@@ -46,11 +46,11 @@ module husla_macro (CLK, CS, WE, A, D, Q, TRIM);
         cs_f     = 1'bx;
         we_f     = 1'bx;
         clk_last = 1'bx;
-        sampled  = 1'b0;
         pending  = 1'b0;
         t_mode   = -1.0e9;
         t_a      = -1.0e9;
         t_d      = -1.0e9;
+        t_fall   = -1.0e9;
         t_rise   = -1.0e9;
         errors   = 0;
     end
@@ -64,16 +64,14 @@ module husla_macro (CLK, CS, WE, A, D, Q, TRIM);
         end
     endtask
 
-    // Pin changes and hold checks
+    // Pin changes and hold checks. A CS or WE change after the hold window
+    // of the falling edge is ignored until the next falling edge.
     always @(CS or WE) begin
         t_mode = $realtime;
-        if (sampled) begin
-            violation("CS or WE changed between sampling and access");
+        if ($realtime - t_fall < T_MODE_HOLD) begin
+            violation("CS or WE hold after the falling edge");
             cs_f = 1'bx;
             we_f = 1'bx;
-        end else if (pending && $realtime - t_rise < T_MODE_HOLD) begin
-            violation("CS or WE hold after the access edge");
-            bad_mode = 1'b1;
         end
     end
 
@@ -108,11 +106,10 @@ module husla_macro (CLK, CS, WE, A, D, Q, TRIM);
                 cs_f = CS;
                 we_f = WE;
             end
-            sampled = 1'b1;
+            t_fall = $realtime;
         end else if (clk_last === 1'b0 && CLK === 1'b1) begin
             // Rising edge, access start
-            sampled = 1'b0;
-            t_rise  = $realtime;
+            t_rise = $realtime;
             // power-up: an unknown mode may still write D into word A
             if (cs_f !== 1'b0) begin
                 acc_we   = we_f;

@@ -82,7 +82,7 @@ module tb_husla_macro;
         @(posedge clk) #1;
         expect_true(q === 16'bx, "a write with CS late leaves its word X");
 
-        // CS moved after sampling
+        // CS moved in the low phase, after the falling edge's hold
         access(1'b1, 4'd3, 16'h1234);
         cs = 1'b1;
         we = 1'b0;
@@ -90,22 +90,36 @@ module tb_husla_macro;
         a = 4'd3;
         #2 cs = 1'b0;
         @(posedge clk) #1;
-        expect_errors(1, "CS moving between sampling and access is reported");
+        expect_errors(0, "CS moving in the low phase is ignored");
         @(posedge clk) #1;
-        expect_true(q === 16'bx, "a read whose CS moved gives X");
+        expect_true(q === 16'h1234, "a read whose CS fell in the low phase still reads");
 
-        // CS hold, 0.1 ns
+        // CS and WE moved on the access edge, as zero-delay RTL moves them
+        cs = 1'b1;
+        we = 1'b1;
+        @(negedge clk) #1;
+        a = 4'd10;
+        d = 16'h3C3C;
+        @(posedge clk);
+        we = 1'b0;
+        @(posedge clk);
+        cs = 1'b0;
+        #9 expect_errors(0, "CS and WE moving on the access edge is no error");
+        expect_true(q === 16'h3C3C, "a read after a write, both moved on the edge, gives the word");
+        @(posedge clk) #1;
+
+        // CS hold after the falling edge, 0.1 ns
         access(1'b0, 4'd5, 16'h0000);
         @(posedge clk) #1;
         expect_true(q === 16'hBEEF, "a clean read gives the word");
         cs = 1'b1;
         we = 1'b0;
-        @(negedge clk) #1;
-        a = 4'd5;
-        @(posedge clk) #0.1;
+        @(negedge clk) #0.1;
         cs = 1'b0;
+        #0.9 a = 4'd5;
         @(posedge clk) #1;
-        expect_errors(1, "CS hold after the access edge is reported");
+        expect_errors(1, "CS hold after the falling edge is reported");
+        @(posedge clk) #1;
         expect_true(q === 16'bx, "a read whose CS fell at once gives X");
 
         // A setup in a read
