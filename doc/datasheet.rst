@@ -176,8 +176,8 @@ A hold after the rising edge             5           ns    bench drive, not simu
 D hold after the rising edge of a write  2           ns    deck of the control block alone, latch closing at 0.8 to 1.3 ns
                                                            (nominal devices at tt, ss at 1.08 V and -40 C, ff at 1.32 V and
                                                            125 C)
-Access time, CLK to Q                    3.20  6.75  ns    march_rows, extracted core, sign-off of commit e339ea9 (ff_hot
-                                                           sample 2 and ss_cold sample 1), limit 8 ns
+Access time, CLK to Q                    3.25  6.89  ns    march_rows, extracted core, sign-off of commit 86fcb43 (ff_hot
+                                                           sample 1 and ss_cold sample 2), limit 8 ns
 =======================================  ====  ====  ====  ================================================================
 
 4 Production trim
@@ -199,8 +199,8 @@ the code, when a step lies outside 5 to 40 mV, or when no code reads within
 
 Each bench that uses the read wordline first runs this trim on the whole
 macro at 27 C and 1.2 V, with the corner's process and mismatch sample, and
-then runs at its corner on the chosen code. The sign-off of commit e339ea9
-chose the codes below on the extracted core.
+then runs at its corner on the chosen code. The sign-off of commit 86fcb43
+chose the codes below on the extracted core, as that of commit e339ea9 did.
 
 =======  ====  ================  ======  =====================
 Corner   Code  Trimmed wordline  Error   VREP against wordline
@@ -215,7 +215,7 @@ fs_hot   5     0.784 V           4.2 mV  0.66 mV
 .. figure:: trim_codes.png
 
    VREP against the TRIM code at 27 C and 1.2 V for each process corner,
-   from the trim runs of the sign-off of commit e339ea9 on the extracted
+   from the trim runs of the sign-off of commit 86fcb43 on the extracted
    core, drawn by ``doc/plot_trim.py``. The band is the 30 mV window of the
    wordline_trim row.
 
@@ -236,53 +236,63 @@ Temperature  1.08 V   1.2 V    1.32 V
 5 Power and standby
 -------------------
 
-The table below gives the supply figures. The active figure is the mean VDD
-current while words 0 to 4 of the checkerboard are written and read in turn
-at 50 MHz. Neighbouring words hold opposite data, so D, Q and A0 toggle in
-each pair. The mean is taken over the second to fifth pairs, because the
-first pair also wakes the clamps from standby.
+The supply_current row is judged on the larger mean VDD current of two
+workloads that write and read in turn at 50 MHz. In the address workload
+word 15 is written between reads of words 0 and 1, so the address moves by
+four bits to word 0 and by three to word 1, and D, Q and all 16 cells of
+word 15 flip in every pair. In the checkerboard workload words 0 to 5 of
+the checkerboard are written and read in turn, so D, Q and A0 toggle in
+each pair. Each mean is taken over whole write-read pairs after the first
+read, which also wakes the clamps from standby, and one more pair is run
+after the window so that its last low phase samples a write. The address
+workload draws more and gives the row's figure. The table below gives the
+supply figures.
 
-================================  ======  ========  ======  =====================================================
-Figure                            Corner  Value     Limit   Run
-================================  ======  ========  ======  =====================================================
-Supply current, write and read    tt      129.4 uA  130 uA  power, sign-off of commit e339ea9
-Energy of a read                  tt      3.68 pJ           ``make power-breakdown``, commit da7b4c9
-Energy of a write                 tt      2.56 pJ           ``make power-breakdown``, commit da7b4c9
-Charge of one wake-up             tt      0.59 pC           march_rows, sign-off of commit e339ea9, the low
-                                                            phase before the first read against an idle one
-Standby current, CLK running      ff_hot  8.02 uA   10 uA   standby, sign-off of commit e339ea9
-Standby current, CLK stopped low  ff_hot  6.57 uA           standby, sign-off of commit e339ea9
-Standby current, mean + 3 sigma   ff_hot  8.05 uA   10 uA   ``make standby-mismatch``, 10 samples, commit 6e25e8b,
-                                                            before the clamp pass was widened
-================================  ======  ========  ======  =====================================================
+=================================  ======  ========  ======  =====================================================
+Figure                             Corner  Value     Limit   Run
+=================================  ======  ========  ======  =====================================================
+Supply current, address workload   tt      126.2 uA  130 uA  power, sign-off of commit 86fcb43, the row's figure
+Supply current, checkerboard       tt      123.0 uA  130 uA  power, sign-off of commit 86fcb43
+Energy of a read, address          tt      3.58 pJ           ``make power-breakdown``, commit d9bf655
+Energy of a write, address         tt      2.48 pJ           ``make power-breakdown``, commit d9bf655
+Charge of one wake-up              tt      0.59 pC           march_rows, sign-off of commit e339ea9, the low
+                                                             phase before the first read against an idle one
+Standby current, CLK running       ff_hot  7.74 uA   10 uA   standby, sign-off of commit 86fcb43
+Standby current, CLK stopped low   ff_hot  6.29 uA           standby, sign-off of commit 86fcb43
+Standby current, mean + 3 sigma    ff_hot  8.05 uA   10 uA   ``make standby-mismatch``, 10 samples, commit 6e25e8b,
+                                                             before the clamp pass was widened
+=================================  ======  ========  ======  =====================================================
 
-The supply current meets its limit with 0.5 % in hand, not the 10 % that a
+The supply current meets its limit with 2.9 % in hand, not the 10 % that a
 figure on the schematic periphery should keep. The table below gives the
-current of each block over the read cycles and over the write cycles of the
-same window (commit da7b4c9, before the sense amplifier's reset devices
-were narrowed). The bitlines, recharged by the precharge after every read
-and write, the sense amplifiers and the control strobes take most of it. Every write-read workload that was tried drew within 2 % of the
-bench's (Husla design review, R20). That comparison was made on the design
-before the clamps were halved and was not repeated.
+current of each block over the read cycles and over the write cycles of
+both windows (``make power-breakdown`` at tt, commit d9bf655, whose
+circuits the sign-off of commit 86fcb43 ran). The bitlines, recharged by
+the precharge after every read and write, the sense amplifiers and the
+control strobes take most of it. The address workload draws 3.2 uA more
+than the checkerboard, 1.9 uA of it in the decoder and 1.1 uA in the
+control, against 5.3 uA more before the address was latched in the low
+phase (Husla design failures, section 52).
 
-=============================  ======  ======
-Block                          Read    Write
-=============================  ======  ======
-Control (uA)                   40.77   53.13
-Decoder (uA)                   4.62    6.99
-Core (uA)                      24.82   12.75
-Precharge (uA)                 25.59   31.60
-Write drivers (uA)             0.00    1.64
-Sense amplifiers (uA)          57.59   0.36
-Total (uA)                     153.40  106.50
-=============================  ======  ======
+=============================  ============  ============  ============  ============
+Block                          Address       Address       Checkerboard  Checkerboard
+                               read          write         read          write
+=============================  ============  ============  ============  ============
+Control (uA)                   38.38         50.08         37.60         48.74
+Decoder (uA)                   3.76          5.23          2.87          2.28
+Core (uA)                      24.74         12.91         24.70         12.94
+Precharge (uA)                 25.45         33.04         25.43         32.68
+Write drivers (uA)             0.00          1.63          0.00          1.63
+Sense amplifiers (uA)          56.91         0.25          56.84         0.27
+Total (uA)                     149.20        103.10        147.40        98.55
+=============================  ============  ============  ============  ============
 
 In standby the bleed is off and only the CS register is clocked. VCL drifts
 up toward VDD. The wake-up boost pulls it and the replica's node back to
 their level before the first read (section 1.5), and the first read after a
-long standby now overshoots no more than the others (75.7 mV at
-ss_cold). The charge of one wake-up is taken from VDD once, in the low
-phase before the first read after standby.
+long standby overshoots no more than the others (74.6 mV at ss_cold). The
+charge of one wake-up is taken from VDD once, in the low phase before the
+first read after standby.
 
 6 Corners
 ---------
@@ -310,7 +320,7 @@ kept in Husla corner crossings, section 1.
 
 The table below gives every row of the specification and the project's rows,
 with the worst figure over the corners and mismatch samples that the row
-names. The figures come from the sign-off of commit e339ea9, made by .ci/run on a clean clone in a fresh folder with an empty HOME,
+names. The figures come from the sign-off of commit 86fcb43, made by .ci/run on a clean clone in a fresh folder with an empty HOME,
 and Run names the bench that made each one. The macro closed SIGNOFF OPEN,
 every failing row standing on the pending list, and the drawn core SIGNOFF
 PASS. In the View column, extracted core means the bench simulated the
@@ -325,17 +335,17 @@ Row                           Limit                              Result         
 checkerboard_all_bits         0 errors                           0                 tt                       extracted core  march_full
 inverse_all_bits              0 errors                           0                 tt                       extracted core  march_inverse
 checkerboard_rows             0 errors                           0                 5 corners, 2 samples     extracted core  march_rows
-access_time                   8 ns or less                       6.75 ns           ss_cold, sample 1        extracted core  march_rows
-replica_tracking              15 mV or less                      19.3 mV, open     ff_hot, sample 1         extracted core  march_rows
+access_time                   8 ns or less                       6.89 ns           ss_cold, sample 2        extracted core  march_rows
+replica_tracking              15 mV or less                      18.6 mV, open     ff_hot, sample 2         extracted core  march_rows
 read_snm                      70 mV or more, mean minus 3 sigma  266.8 mV          fs_hot, 30 samples       schematic       snm
 read_snm_stretch              90 mV or more, mean minus 3 sigma  266.8 mV          fs_hot, 30 samples       schematic       snm
 write_margin                  150 mV or more, worst sample       220.8 mV          sf_cold, sample 9 of 30  schematic       write_margin
 wordline_trim                 within 30 mV of 0.78 V at 27 C     8.6 mV            sf_cold, code 2          extracted core  trim
 wordline_trim, core alone     within 30 mV of 0.78 V at 27 C     7.9 mV            tt, code 4               extracted core  core_trim
 wordline_range                0.66 to 0.93 V, -40 to 125 C       0.744 to 0.855 V  ss_cold, -40 and 125 C   extracted core  trim
-supply_current                130 uA or less                     129.4 uA          tt                       extracted core  power
-standby_current               10 uA or less                      8.02 uA           ff_hot                   extracted core  standby
-model_access                  within 15 %                        1.01 %            tt                       model           model
+supply_current                130 uA or less                     126.2 uA          tt, address workload     extracted core  power
+standby_current               10 uA or less                      7.74 uA           ff_hot                   extracted core  standby
+model_access                  within 15 %                        0.85 %            ss_cold                  model           model
 read_failure_stretch          below 1e-6 a bit at 1.08 V         1.0e-3, missed    ss_cold                  model           model
 bist_bench                    0 failures                         0                 tt                       logic           bist
 bist_reset                    0 unknown outputs after reset      0                 tt                       logic           bist
@@ -344,21 +354,23 @@ bist_setup_slow               0 ns or more, 5 % derate           7.336 ns       
 bist_hold_slow                0 ns or more, 5 % derate           0.343 ns          slow corner              BIST flow       bist_flow
 bist_setup_fast               0 ns or more, 5 % derate           8.195 ns          fast corner              BIST flow       bist_flow
 bist_hold_fast                0 ns or more, 5 % derate           0.114 ns          fast corner              BIST flow       bist_flow
-sense_split (project)         48 mV or more                      86.4 mV           ss_cold, sample 2        extracted core  march_rows
-wordline_overshoot (project)  100 mV or less                     75.7 mV           ss_cold, sample 2        extracted core  march_rows
-precharge_gap (project)       200 ps or more                     425.0 ps          ff_hot, sample 2         extracted core  march_rows
+sense_split (project)         48 mV or more                      61.3 mV           ss_cold, sample 1        extracted core  march_rows
+wordline_overshoot (project)  100 mV or less                     74.8 mV           ss_cold, sample 1        extracted core  march_rows
+precharge_gap (project)       200 ps or more                     397.4 ps          ff_hot, sample 1         extracted core  march_rows
 mode_change (project)         0 Q bits or cells moved            0                 5 corners, 2 samples     extracted core  march_rows
 boost_misfires (project)      0                                  0                 5 corners, 2 samples     extracted core  march_rows
 sense_offset (project)        8 mV or less, sigma of 30 samples  9.24 mV, open     tt                       schematic       sense_offset
 ============================  =================================  ================  =======================  ==============  =============
 
-Two rows are open. The replica gap stays within 13.9 mV at four corners,
+Two rows are open. The replica gap stays within 14.4 mV at four corners,
 and at ff_hot the VREP pin, discharged in a long standby, draws about
 1.8 uA from the dummy wordline in the first reads, against the 8 uA bleed
 (Husla design failures, section 48). The offset sigma of the sense
-amplifier on floating bitlines is 9.24 mV at tt, 7.92 mV at ss_cold and 7.96 mV at sf_cold (sections 27, 41 and 42 of the
-same). The smallest split at SAE is 86.4 mV, 10.9 offset sigmas at
-ss_cold. The supply current is discussed in section 5. All bits are read
+amplifier on floating bitlines is 9.24 mV at tt, 7.92 mV at ss_cold and
+7.96 mV at sf_cold (sections 27, 41 and 42 of the same). The smallest
+split at SAE is 61.3 mV, 7.7 offset sigmas at ss_cold, on a mismatch draw
+that moved with the control's device count (section 52 of the same). The
+supply current is discussed in section 5. All bits are read
 correctly at all five corners, no wake-up boost fired outside the first
 read after standby, and the CS edges in low phases moved no Q bit and no
 cell.
@@ -370,9 +382,9 @@ one in the logic, and each was caught as the table below shows.
 Fault                                         Caught by                        Figure
 ============================================  ===============================  ==============================
 Bitcell pull-ups at the pull-down width       write_margin                     102.2 mV at sf_cold, sample 12
-Address clock gate enable tied to VDD         standby_current                  34.03 uA at ff_hot
+Access clock gate enable tied to VDD          standby_current                  26.21 uA at ff_hot
 Main clamp's TRIM wires swapped in layout     wordline_trim of the core alone  56.4 to 60.3 mV, 3 corners
-BIST compares inverse pass with plain one     bist_bench                       1 failure
+BIST compares inverse pass with plain one     bist_bench                       2 failures
 ============================================  ===============================  ==============================
 
 The wide pull-up also moves the model. At tt with nominal devices the model
@@ -444,18 +456,18 @@ again at 1.08 V for the failure probability where the corner's supply
 differs, and one read of word 0 on the whole macro with the extracted core
 straight out of standby. It prints the model's figures, the access time of
 that read and the model's error against it. The table below gives its
-figures at each corner from the sign-off of commit e339ea9 (nominal
+figures at each corner from the sign-off of commit 86fcb43 (nominal
 devices, the code that production trim picks on the replica block).
 
 ============================  ======  =======  =======  ======  ======  =======  ======  =======  ======  ========
 Corner                        Code    C BL     WL       Read    SNM     SNM -3s  Write   Model    Array   Error
                                       (fF)     (V)      (uA)    (mV)    (mV)     (mV)    (ns)     (ns)    (%)
 ============================  ======  =======  =======  ======  ======  =======  ======  =======  ======  ========
-tt                            4       29.44    0.789    22.8    393.6   361.2    396.3   4.093    4.135   1.01
-ss_cold                       6       29.59    0.626    2.21    438.4   406.3    279.6   6.597    6.625   0.43
-ff_hot                        1       29.28    0.947    57.5    306.2   273.6    527.6   3.222    3.226   0.12
-sf_cold                       2       29.56    0.629    3.65    438.1   409.5    259.0   5.248    5.286   0.71
-fs_hot                        5       29.33    0.974    55.0    302.3   269.3    548.2   3.762    3.790   0.73
+tt                            4       29.44    0.789    22.8    393.6   361.2    396.3   4.099    4.132   0.79
+ss_cold                       6       29.59    0.626    2.21    438.4   406.3    279.6   6.603    6.660   0.85
+ff_hot                        1       29.28    0.947    57.5    306.2   273.6    527.6   3.237    3.231   0.17
+sf_cold                       2       29.56    0.629    3.65    438.1   409.5    259.0   5.251    5.292   0.77
+fs_hot                        5       29.33    0.974    55.0    302.3   269.3    548.2   3.770    3.781   0.29
 ============================  ======  =======  =======  ======  ======  =======  ======  =======  ======  ========
 
 At 1.08 V the model gives the read-failure probabilities per bit below,
@@ -557,12 +569,12 @@ Unknown outputs after reset            0
 Route violations                       0
 Setup slack, slow and fast corner      7.336 ns and 8.195 ns
 Hold slack, slow and fast corner       0.343 ns and 0.114 ns
-Flow run time                          1.3 min on 2 threads
+Flow run time                          1.2 min on 2 threads
 =====================================  ======================================
 
 The figures come from the bist and bist_flow benches of the sign-off of
-commit e339ea9, and equal those of commit ec827a0. The hold slack at the fast corner is the smallest margin of
-the logic.
+commit 86fcb43. The flow's figures equal those of commit ec827a0, and the
+hold slack at the fast corner is the smallest margin of the logic.
 
 10 Layout
 ---------
@@ -583,7 +595,7 @@ Figure                                                   Value
 =======================================================  ======================================================
 Core area                                                12195 um2, 81.9 x 148.9 um
 DRC in the kit's deck                                    no violation (antenna rules not run)
-LVS                                                      2002 devices and 60 ports match
+LVS                                                      1980 devices and 60 ports match
 Largest distance from N+ outside a well to a tie (LU.b)  15.69 um, limit 20 um
 Wide-metal spacing violations                            none
 Extracted bitline wiring                                 20.0 to 20.8 fF, 14.7 fF of it to the shields
@@ -592,11 +604,11 @@ Extracted VCL and replica VCL wiring                     177 and 140 fF, before 
 =======================================================  ======================================================
 
 The area, DRC and LVS come from the core's configuration in the sign-off of
-commit e339ea9, from the extracted layout. The VCL wiring comes from the
+commit 86fcb43, from the extracted layout. The VCL wiring comes from the
 CI sign-off of commit 658d578, and the bitline and wordline wiring from the
 extraction of the sign-off of commit 6315074, both before the clamps were
 redrawn. The LU.b and wide-metal figures come from the project's rule
-script (``make rules``), run on the GDS of commit e339ea9.
+script (``make rules``), run on the GDS of commit 86fcb43 in its sign-off.
 
 .. figure:: husla_core.png
 
@@ -624,47 +636,45 @@ corner, and ``make signoff`` both configurations as CI runs them.
 ``make plots`` draws the figures of sections 4, 7 and 10.
 
 The table below gives the CPU time of each bench in the sign-off that CI
-made on a clean clone of commit e339ea9, beside that of commit 658d578
-before the wake-up boost, the halved clamps and the low-phase CS cases,
+made on a clean clone of commit 86fcb43, beside that of commit e339ea9,
 read from the file times of the run folders. Each ngspice run used one
 thread, and 8 ran in parallel on 8 cores, so the time of a run is about
 its CPU time, except for the flow, which ran OpenROAD on 2 threads. A
-one-bench model run shared the machine for the first minutes of that CI
-run.
+one-bench model run shared the machine for the first minutes of the CI run
+of commit e339ea9, and no other run shared it in that of commit 86fcb43.
 
 =========================  ====  =========  =========
 Bench                      Runs  Now (min)  Before
 =========================  ====  =========  =========
-march_full                 1     11.9       9.7      
-march_inverse              1     12.1       9.7      
-march_rows                 10    61.5       45.8     
-trim                       15    26.9       18.7     
-snm                        150   26.6       18.4     
-write_margin               150   1.1        0.8      
-power                      1     4.9        4.1      
-standby                    1     2.1        1.8      
-sense_offset               90    38.7       27.6     
-model                      5     22.8       18.9     
-bist                       1     0.0        0.0      
-bist_flow                  1     1.4        1.3      
-core_trim                  3     2.7        1.9      
-bist_inverse_compare       1     0.0        0.0      
-bitcell_pullup_wide        150   1.0        0.9      
-control_clock_gate_open    1     3.0        2.4      
-clamp_trim_wires_swapped   3     2.6        1.9      
-Sum                              219.1      163.9    
+march_full                 1     8.9        11.9
+march_inverse              1     8.8        12.1
+march_rows                 10    41.8       61.5
+trim                       15    17.8       26.9
+snm                        150   22.2       26.6
+write_margin               150   0.7        1.1
+power                      1     8.0        4.9
+standby                    1     2.0        2.1
+sense_offset               90    28.6       38.7
+model                      5     19.6       22.8
+bist                       1     0.0        0.0
+bist_flow                  1     1.2        1.4
+core_trim                  3     2.5        2.7
+bist_inverse_compare       1     0.0        0.0
+bitcell_pullup_wide        150   0.6        1.0
+control_clock_gate_open    1     2.0        3.0
+clamp_trim_wires_swapped   3     2.4        2.6
+Sum                              167.1      219.3
 =========================  ====  =========  =========
 
-The runs add up to about 219 CPU minutes against 164 before, over the 8
-minutes that this work was allowed. march_rows gained a cycle and 256
-saved cells, and trim, snm and sense_offset run the redrawn clamp and
-replica. The write_margin and bist_flow benches, whose circuits did not
-change, also ran 8 to 30 % longer than in the earlier record, so part of
-the growth is the machine. CI took 34 minutes of wall time on 8 cores,
-over the 30-minute aim. On 2 cores it is estimated at about 115 minutes
-(219 / 2, with about 5 minutes of tests, layout, DRC, LVS and extraction),
-inside the 120-minute limit but over the 100 minutes asked. The 2-core
-time is an estimate and was not measured.
+The runs add up to about 167 CPU minutes against 219 before. The
+power bench now runs two workloads and took 3.1 minutes more. The
+benches whose circuits did not change (snm, write_margin, sense_offset and
+bist_flow) took 14 to 36 % less time than in the earlier record, so most of
+the difference is the machine. CI took 27 minutes of
+wall time on 8 cores, inside the 30-minute aim. On 2 cores it is estimated
+at about 89 minutes (167 / 2, with about 5 minutes of tests, layout,
+DRC, LVS and extraction), inside the 120-minute limit. The 2-core time is
+an estimate and was not measured.
 
 12 Recorded runs
 ----------------
@@ -694,9 +704,9 @@ on the circuits of commit 16451f2. Each case read all bits, and the replica
 gap misses at ff and 1.08 V and at ss with best-case passives for the
 reason it misses at ff_hot.
 
-``make power-breakdown`` runs the power workload at tt with each block type
-on a supply source of its own and prints each block's current over the
-read and the write cycles (section 5).
+``make power-breakdown`` runs both power workloads at tt with each block
+type on a supply source of its own and prints each block's current over
+the read and the write cycles of each window (section 5).
 
 13 Open items
 -------------
@@ -708,7 +718,7 @@ review and the failures met on the way in Husla design failures.
 ==================  =================================================================================
 Item                State
 ==================  =================================================================================
-replica_tracking    19.3 mV at ff_hot against 15 mV, 13.9 mV or less at the other corners
+replica_tracking    18.6 mV at ff_hot against 15 mV, 14.4 mV or less at the other corners
 sense_offset        9.24 mV sigma at tt against 8 mV, 7.92 mV at ss_cold and 7.96 mV at sf_cold
 ==================  =================================================================================
 
@@ -719,5 +729,5 @@ section 48). A larger isolation resistor would cut that draw but stretch
 the settling that production trim waits for, and it is not drawn yet. The
 sense amplifier needs a second stage that decides while its integrator
 still has gain (sections 41 and 42 of the same). The supply current is met
-with 0.5 % in hand, not the 10 % that a figure of the schematic periphery
-should keep.
+on the address workload with 2.9 % in hand, not the 10 % that a figure of
+the schematic periphery should keep.

@@ -766,10 +766,12 @@ smallest split at SAE over the six reads of march_rows rose from 165 to
 taken out). Each mismatch sample draws a new value for every device after
 the control in the netlist, so the two ss_cold samples of march_rows now
 give a smallest split of 61.3 mV at bit 2 of word 0, against 86.4 mV on
-the old draw. At ff_hot the replica gap of the two samples is 13.2 and
-18.6 mV against 19.3 mV before, and the standby current at ff_hot fell
-from 8.02 to 7.76 uA with four flip-flops fewer (march_rows and standby,
-``signoff sim`` outside CI).
+the old draw. In the sign-off of commit 86fcb43 the replica gap of the two
+ff_hot samples is 13.2 and 18.6 mV against 19.3 mV before, fs_hot reaches
+14.4 mV, the access time at ss_cold is 6.89 ns against 6.75 ns, and the
+standby current at ff_hot fell from 8.02 to 7.74 uA with four flip-flops
+fewer. The power bench gives 126.2 uA on the word-15 workload and
+123.0 uA on the checkerboard there.
 
 53 BIST passing unknown words on the zero-delay model
 -----------------------------------------------------
