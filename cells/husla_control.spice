@@ -32,9 +32,9 @@ XGWCLK  wclk         CLK          write_mode   VDD VSS sg13g2_and2_1
 
 * address latches
 * Open in the low phase of an access cycle and closed from the rising edge,
-* so A_R settles while the wordlines are off and only changed bits draw
-* current. Clock buffers inside flip-flops switched in every cycle. The
-* latches hold through standby, because CS_F keeps them closed.
+* so A_R settles while the wordlines are off. They replace flip-flops whose
+* clock buffers switched in every cycle, so only changed bits draw current.
+* CS_F keeps them closed through standby.
 XGAL    addr_open    CLK          cs_f_n       VDD VSS sg13g2_nor2_1
 XIAL    addr_open_n  addr_open    VDD VSS sg13g2_inv_1
 XMTA0   ax0          addr_open    A0           VSS  sg13_lv_nmos w=0.45u l=0.13u as=0.153p ad=0.153p ps=1.58u pd=1.58u
