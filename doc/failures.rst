@@ -771,7 +771,9 @@ ff_hot samples is 13.2 and 18.6 mV against 19.3 mV before, fs_hot reaches
 14.4 mV, the access time at ss_cold is 6.89 ns against 6.75 ns, and the
 standby current at ff_hot fell from 8.02 to 7.74 uA with four flip-flops
 fewer. The power bench gives 126.2 uA on the word-15 workload and
-123.0 uA on the checkerboard there.
+123.0 uA on the checkerboard there. The workload with writes to words 15
+and 10 draws 124.4 uA on the same circuits (a copy of the power bench
+with that workload alone, ``signoff sim`` at tt outside CI).
 
 53 BIST passing unknown words on the zero-delay model
 -----------------------------------------------------
