@@ -9,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from benches.march import expected_words
 from husla import cells, macro
 from husla.macro import Cycle
 from husla.ngspice import Session, SimulationError, figure
@@ -73,18 +74,6 @@ def toggle_workload():
 WORKLOADS = {"checker": checker_workload, "toggle": toggle_workload}
 
 
-def expected_words(cycles):
-    """Word expected at each read, by cycle index, from the power-up state."""
-    memory = macro.power_up()
-    expected = {}
-    for index, cycle in enumerate(cycles):
-        if cycle.op == "write":
-            memory[cycle.address] = cycle.data
-        elif cycle.op == "read":
-            expected[index] = memory[cycle.address]
-    return expected
-
-
 def worst_workload(means):
     """The workload with the larger mean current, and that mean."""
     if not means:
@@ -99,8 +88,8 @@ def active(session):
     for name, make in WORKLOADS.items():
         workload = make()
         time, vectors = macro.run(session, f"power_{name}", workload.cycles, code)
-        errors, _ = macro.score_reads(time, vectors, workload.cycles, expected_words(workload.cycles),
-                                      session.vdd)
+        expected = expected_words(workload.cycles, macro.power_up())
+        errors, _ = macro.score_reads(time, vectors, workload.cycles, expected, session.vdd)
         if errors:
             raise SimulationError(f"{errors} bits read wrong in the {name} workload")
         start, stop = macro.rise(workload.first), macro.rise(workload.end)

@@ -6,7 +6,7 @@ import re
 import numpy as np
 import pytest
 
-from benches import supply
+from benches import march, supply
 from husla import macro
 from husla.ngspice import SimulationError
 
@@ -33,7 +33,7 @@ def test_window_holds_whole_write_read_pairs_with_a_write_after(make):
 @pytest.mark.parametrize("make", supply.WORKLOADS.values())
 def test_data_and_output_toggle_every_pair(make):
     workload = make()
-    expected = supply.expected_words(workload.cycles)
+    expected = march.expected_words(workload.cycles, macro.power_up())
     reads = [expected[index] for index in range(workload.first - 1, workload.end + 2) if index in expected]
     writes = [cycle.data for cycle in workload.cycles[workload.first - 2:workload.end + 1]
               if cycle.op == "write"]
@@ -69,11 +69,6 @@ def test_toggle_workload_moves_three_or_four_address_bits_every_access():
     changed = [bin(first ^ second).count("1") for first, second in zip(accesses, accesses[1:])]
     assert all(bits in (3, 4) for bits in changed)
     assert sum(changed) / len(changed) == 3.5
-
-
-def test_expected_words_follow_the_writes():
-    cycles = [macro.Cycle("write", 3, 0x1234), macro.Cycle("read", 3), macro.Cycle("read", 4)]
-    assert supply.expected_words(cycles) == {1: 0x1234, 2: macro.checker(4, inverse=True)}
 
 
 # ---------------------------------------------------------------- worst workload
