@@ -246,7 +246,7 @@ each pair. Each mean is taken over whole write-read pairs after the first
 read, which also wakes the clamps from standby, and one more pair is run
 after the window so that its last low phase samples a write. The address
 workload draws more and gives the row's figure. The table below gives the
-supply figures.
+supply figures, each from the extracted core with the schematic periphery.
 
 =================================  ======  ========  ======  =====================================================
 Figure                             Corner  Value     Limit   Run
@@ -266,8 +266,8 @@ Standby current, mean + 3 sigma    ff_hot  8.05 uA   10 uA   ``make standby-mism
 The supply current meets its limit with 2.9 % in hand, not the 10 % that a
 figure on the schematic periphery should keep. The table below gives the
 current of each block over the read cycles and over the write cycles of
-both windows (``make power-breakdown`` at tt, commit d9bf655, whose
-circuits the sign-off of commit 86fcb43 ran). The bitlines, recharged by
+both windows (``make power-breakdown`` at tt on the extracted core, commit
+d9bf655, whose circuits the sign-off of commit 86fcb43 ran). The bitlines, recharged by
 the precharge after every read and write, the sense amplifiers and the
 control strobes take most of it. The address workload draws 3.2 uA more
 than the checkerboard, 1.9 uA of it in the decoder and 1.1 uA in the
@@ -290,7 +290,8 @@ Total (uA)                     149.20        103.10        147.40        98.55
 In standby the bleed is off and only the CS register is clocked. VCL drifts
 up toward VDD. The wake-up boost pulls it and the replica's node back to
 their level before the first read (section 1.5), and the first read after a
-long standby overshoots no more than the others (74.6 mV at ss_cold). The
+long standby overshoots no more than the others (74.6 mV at ss_cold,
+march_rows on the extracted core, sign-off of commit 86fcb43). The
 charge of one wake-up is taken from VDD once, in the low phase before the
 first read after standby.
 

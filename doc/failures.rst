@@ -762,8 +762,8 @@ and 50.08 uA on the word-15 workload.
 With nominal devices at ss_cold the selected wordline reaches 0.3 V
 1.71 to 1.81 ns after CLK against 1.92 to 2.03 ns before, and the
 smallest split at SAE over the six reads of march_rows rose from 165 to
-179 mV (decks of the ss_cold sample 1 runs with the mismatch libraries
-taken out). Each mismatch sample draws a new value for every device after
+179 mV (the march_rows decks of the ss_cold sample 1 runs on the
+extracted core, rerun with the mismatch libraries taken out). Each mismatch sample draws a new value for every device after
 the control in the netlist, so the two ss_cold samples of march_rows now
 give a smallest split of 61.3 mV at bit 2 of word 0, against 86.4 mV on
 the old draw. In the sign-off of commit 86fcb43 the replica gap of the two
@@ -774,6 +774,13 @@ fewer. The power bench gives 126.2 uA on the word-15 workload and
 123.0 uA on the checkerboard there. The workload with writes to words 15
 and 10 draws 124.4 uA on the same circuits (a copy of the power bench
 with that workload alone, ``signoff sim`` at tt outside CI).
+
+The latches open at the falling edge, while RD, WR and WLEN are still
+falling, so a new address races the end of the access. In the march_rows
+decks of the sign-off (extracted core, ff_hot sample 1, tt sample 1 and
+ss_cold sample 2), rerun with rows 1 to 14 saved, no unselected wordline
+rose above 13.4, 8.5 and 6.1 mV while the address moved between words 0
+and 15.
 
 53 BIST passing unknown words on the zero-delay model
 -----------------------------------------------------

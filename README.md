@@ -118,7 +118,7 @@ in the low phase of a standby cycle or of a read moved no Q bit and no
 cell. Every bit is read correctly at every corner.
 
 The first read after a long standby at each corner gave the figures below
-(march_rows, extracted core, both samples).
+(march_rows of the same sign-off, extracted core, both samples).
 
 | Corner | Replica gap at SAE | Wordline overshoot |
 |---|---|---|
